@@ -1,0 +1,18 @@
+* One frame's configuration and start, at vddd levels
+*
+* The deck sets .param m_sel gain_sel trim_code use_test and t_start.
+
+Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})
+Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
+Vload load_a 0 PWL(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0)
+Vm1 m1_a 0 {vddd*floor(m_sel/2)}
+Vm0 m0_a 0 {vddd*(m_sel-2*floor(m_sel/2))}
+Vg1 g1_a 0 {vddd*floor(gain_sel/2)}
+Vg0 g0_a 0 {vddd*(gain_sel-2*floor(gain_sel/2))}
+Vt5 t5_a 0 {vddd*floor(trim_code/32)}
+Vt4 t4_a 0 {vddd*(floor(trim_code/16)-2*floor(trim_code/32))}
+Vt3 t3_a 0 {vddd*(floor(trim_code/8)-2*floor(trim_code/16))}
+Vt2 t2_a 0 {vddd*(floor(trim_code/4)-2*floor(trim_code/8))}
+Vt1 t1_a 0 {vddd*(floor(trim_code/2)-2*floor(trim_code/4))}
+Vt0 t0_a 0 {vddd*(trim_code-2*floor(trim_code/2))}
+Vtest test_a 0 {vddd*use_test}

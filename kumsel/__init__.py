@@ -1,0 +1,1 @@
+"""Kumsel measurement and trim code."""

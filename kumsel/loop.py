@@ -1,0 +1,278 @@
+"""Loop stability of the column amplifier, the comparator's auto-zero loops and
+the ramp reference, as a sign-off command bench at one corner.
+
+Each loop is opened for AC only. Where a block has to be cut, the cut is made in
+a copy of its subcircuit written into the run folder, never in the block itself:
+the comparator gets an injection source at the gate side of each auto-zero
+switch (Middlebrook's double injection), and the ramp reference gets its
+switched capacitor replaced by the resistor 1/(f Csc) that it averages to.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+SCK = 12.5e6        # ramp reference clock, clk / 8
+CMIM = 1.5e-15      # farad per square micron
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def subcircuit(netlist, name):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends {name}\s*$", netlist, re.M | re.S | re.I)
+    if not match:
+        raise LoopError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def cut_comparator(text):
+    """Comparator copy with both auto-zero loops cut for double injection."""
+    for old, new in (("XMsza aout_in azb out1", "XMsza cut1 azb out1"),
+                     ("XMsz2 gate2 az out2", "XMsz2 cut2 az out2")):
+        if old not in text:
+            raise LoopError(f"comparator has no '{old}' to cut")
+        text = text.replace(old, new)
+    text = text.replace(".subckt comparator ", ".subckt comparator_cut ")
+    return re.sub(r"^\.ends comparator", "Vinj1 aout_in cut1 dc 0 ac 0\nIinj1 0 aout_in dc 0 ac 0\n"
+                  "Vinj2 gate2 cut2 dc 0 ac 0\nIinj2 0 gate2 dc 0 ac 0\n.ends comparator_cut",
+                  text, flags=re.M)
+
+
+def average_rampgen(text):
+    """Ramp generator copy with the switched capacitor averaged and the OTA's feedback gate brought out."""
+    found = re.search(r"^XCsc sctop vss cap_cmim w=([\d.]+)u l=([\d.]+)u", text, re.M)
+    if not found:
+        raise LoopError("rampgen has no switched capacitor XCsc")
+    csc = float(found.group(1)) * float(found.group(2)) * CMIM
+    resistance = 1.0 / (SCK * csc)
+    text = text.replace(".subckt rampgen ", ".subckt rampgen_avg ")
+    text = text.replace(" ramp ibias\n", " ramp ibias vsc vfb\n", 1)
+    text = re.sub(r"^XMs[12] .*\n", "", text, flags=re.M)
+    text = re.sub(r"^XCsc .*\n", f"Rsc_avg vsc vss {resistance:.5g}\n", text, flags=re.M)
+    if "XMin_fb nload vsc tail" not in text:
+        raise LoopError("rampgen has no OTA feedback device XMin_fb")
+    text = text.replace("XMin_fb nload vsc tail", "XMin_fb nload vfb tail")
+    return text.replace(".ends rampgen", ".ends rampgen_avg")
+
+
+AMP_DECK = """Column amplifier loop at x1, x4 and x16
+.include {header}
+.include {netlist}
+.include {copies}
+.param sel4=0 sel16=0
+Vdd vdda 0 {{vdd}}
+Vpd pd 0 0
+Vg4 g4 0 {{vdd*sel4}}
+Vg16 g16 0 {{vdd*sel16}}
+Xbias vdda 0 pd ibias_a ibias_b ibias_c ibias_d vcasn vcasp bias
+Vcol colbias 0 1.5
+Vcolac colac 0 dc 1.5 ac 1
+Vforce force 0 dc 0 ac 1
+
+* Copy a is driven at the column and gives A = aout/vin; copy b has aout driven
+* through 1 F and gives beta = vin/aout, so T = -A beta. A buffered copy of aout
+* sets vin and the held load bias through 1 TH, for the operating point only.
+.subckt loopcopy vdda ibias vcasn vcasp g4 g16 colsrc aout
+Rcol colsrc col 10k
+XCcol col 0 cparasitic c=1.5p
+xamp vdda 0 0 col aout 0 g4 g16 ibias vcasn vcasp colamp
+Edc hold 0 aout 0 1
+Ldc hold xamp.vin 1e12
+Eph phc 0 xamp.pbias 0 1
+Lph phc xamp.phold 1e12
+XCin aout 0 cap_cmim w=8.16u l=8.16u
+XCw aout 0 cparasitic c=20f
+.ends
+
+xa vdda ibias_a vcasn vcasp g4 g16 colac aout_a loopcopy
+xb vdda ibias_b vcasn vcasp g4 g16 colbias aout_b loopcopy
+Cb aout_b force 1
+Rc ibias_c 0 100k
+Rd ibias_d 0 100k
+
+.control
+set num_threads=1
+foreach gain 1 4 16
+  if $gain = 4
+    alterparam sel4 = 1
+    reset
+  end
+  if $gain = 16
+    alterparam sel4 = 0
+    alterparam sel16 = 1
+    reset
+  end
+  ac dec 40 10 1e10
+  let forward = v(aout_a)/v(xa.xamp.vin)
+  let t = -forward*v(xb.xamp.vin)/v(aout_b)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0 fall=1
+  meas ac phu find tph at=fu
+  let pm = 180 + phu
+  let a0 = db(forward[0])
+  echo "pm_x$gain = $&pm"
+  echo "a0_x$gain = $&a0"
+end
+.endc
+.end
+"""
+
+AZ_DECK = """Comparator auto-zero loops by double injection
+.include {header}
+.include {netlist}
+.include {copies}
+Vdda vdda 0 {{vdd}}
+Vddd vddd 0 {{vddd}}
+Ib vdda ibias 5u
+Vaz az 0 {{vdd}}
+Vpd pd 0 0
+Vramp ramp 0 0.05
+Vaout aout 0 1.3
+X1 vdda vddd 0 pd aout ramp az comp ibias comparator_cut
+XCcomp comp 0 cparasitic c=10f
+.control
+set num_threads=1
+set units=degrees
+alter v.x1.vinj1 acmag=1
+ac dec 40 1e4 1e10
+let tv = -v(x1.cut1)/v(x1.aout_in)
+alter v.x1.vinj1 acmag=0
+alter i.x1.iinj1 acmag=1
+ac dec 40 1e4 1e10
+let ti = i(v.x1.vinj1)/(1 - i(v.x1.vinj1))
+let t1 = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let t1db = db(t1)
+let t1ph = cph(t1)
+meas ac f1 when t1db=0 fall=1
+meas ac ph1 find t1ph at=f1
+let pm1 = 180 + ph1
+echo "pm_az1 = $&pm1"
+alter i.x1.iinj1 acmag=0
+alter v.x1.vinj2 acmag=1
+ac dec 40 1e4 1e10
+let tv = -v(x1.cut2)/v(x1.gate2)
+alter v.x1.vinj2 acmag=0
+alter i.x1.iinj2 acmag=1
+ac dec 40 1e4 1e10
+let ti = i(v.x1.vinj2)/(1 - i(v.x1.vinj2))
+let t2 = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let t2db = db(t2)
+let t2ph = cph(t2)
+meas ac f2 when t2db=0 fall=1
+meas ac ph2 find t2ph at=f2
+let pm2 = 180 + ph2
+echo "pm_az2 = $&pm2"
+.endc
+.end
+"""
+
+RAMP_DECK = """Ramp reference loop, switched capacitor averaged
+.include {header}
+.include {netlist}
+.include {copies}
+Vdd vdda 0 {{vdd}}
+Ib vdda ibias 5u
+Vpd pd 0 0
+Vsck sck 0 0
+Vt5 trim5 0 {{vdd}}
+Vt4 trim4 0 0
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vrun run 0 {{vdd}}
+Vhold hold 0 0
+Vrst rst 0 0
+Vramp ramp 0 0.65
+X1 vdda 0 pd sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
+Lbreak vsc vfb 1G
+Cbreak vfb inj 1
+Vinj inj 0 dc 0 ac 1
+.control
+set num_threads=1
+ac dec 40 10 1G
+let t = -v(vsc)/v(vfb)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+let pm = 180 + phu
+echo "pm_ramp = $&pm"
+.endc
+.end
+"""
+
+
+def worst_margin(*margins):
+    """The smallest of several phase margins."""
+    if not margins:
+        raise LoopError("no margin to judge")
+    return min(margins)
+
+
+def figures_from(log, names):
+    values = {}
+    for line in log.splitlines():
+        found = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if found and found.group(1) in names:
+            try:
+                values[found.group(1)] = float(found.group(2))
+            except ValueError as error:
+                raise LoopError(f"{found.group(1)} is not a number: {found.group(2)}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise LoopError(f"the deck printed no {', '.join(missing)}")
+    return values
+
+
+def run(folder, name, deck, names):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LoopError(f"ngspice failed on {path} (exit {result.returncode})")
+    return figures_from(result.stdout, names)
+
+
+def main():
+    try:
+        header, netlist_path, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        print(f"loop: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        with open(netlist_path) as handle:
+            netlist = handle.read()
+        copies = os.path.join(folder, "loop_copies.sp")
+        with open(copies, "w") as handle:
+            handle.write("* bench-only copies: loops opened for AC\n")
+            handle.write(cut_comparator(subcircuit(netlist, "comparator")) + "\n")
+            handle.write(average_rampgen(subcircuit(netlist, "rampgen")) + "\n")
+        paths = {"header": header, "netlist": netlist_path, "copies": copies}
+        amp = run(folder, "loop_amp", AMP_DECK.format(**paths),
+                  ["pm_x1", "pm_x4", "pm_x16", "a0_x1"])
+        az = run(folder, "loop_az", AZ_DECK.format(**paths), ["pm_az1", "pm_az2"])
+        ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["pm_ramp"])
+    except (OSError, LoopError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"pm_x1_deg = {amp['pm_x1']:.2f}")
+    print(f"pm_x4_deg = {amp['pm_x4']:.2f}")
+    print(f"pm_x16_deg = {amp['pm_x16']:.2f}")
+    print(f"a0_db = {amp['a0_x1']:.2f}")
+    print(f"pm_az1_deg = {az['pm_az1']:.2f}")
+    print(f"pm_az2_deg = {az['pm_az2']:.2f}")
+    print(f"pm_az_deg = {worst_margin(az['pm_az1'], az['pm_az2']):.2f}")
+    print(f"pm_ramp_deg = {ramp['pm_ramp']:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""Measurements on whole-column waveforms: crossings, codes, gain and linearity."""
+
+import math
+
+PERIOD = 10e-9      # 100 MHz conversion clock
+IDEAL_SPAN = 204.8  # codes from the 10 % to the 90 % level at M = 1
+
+
+class MeasureError(ValueError):
+    """A waveform or a code that cannot give the figure asked for."""
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(row)} values for {len(names)} columns")
+        try:
+            values = [float(value) for value in row]
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value passes level in one direction, linearly interpolated."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value must be equal lists of two points or more")
+    found = []
+    for i in range(1, len(time)):
+        before, after = value[i - 1] - level, value[i] - level
+        if rising and before < 0 <= after or not rising and before > 0 >= after:
+            share = before / (before - after)
+            found.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return found
+
+
+def ramp_counts(time, run, comp, level, period=PERIOD, latency=2):
+    """Crossing time of each ramp in clock periods after the ramp starts.
+
+    A ramp runs from a rising to a falling edge of run. The comparator's first
+    rising edge up to `latency` periods after the ramp ends counts, as the
+    logic's delayed count window does. A ramp with no crossing gives None.
+    """
+    starts = crossings(time, run, level, rising=True)
+    stops = crossings(time, run, level, rising=False)
+    rises = crossings(time, comp, level, rising=True)
+    counts = []
+    for start in starts:
+        stop = next((t for t in stops if t > start), None)
+        if stop is None:
+            raise MeasureError(f"ramp from {start:.4g} s never ends")
+        end = stop + latency * period
+        first = next((t for t in rises if start <= t <= end), None)
+        counts.append(None if first is None else (first - start) / period)
+    return counts
+
+
+def cds_offset(reset_counts, signal_counts):
+    """Signal minus reset crossing, averaged over the M ramps of each half, in LSB."""
+    if not reset_counts or len(reset_counts) != len(signal_counts):
+        raise MeasureError("need as many signal ramps as reset ramps, one or more")
+    if any(c is None for c in reset_counts + signal_counts):
+        raise MeasureError("a ramp had no crossing")
+    m = len(reset_counts)
+    return (sum(signal_counts) - sum(reset_counts)) / m
+
+
+def code_from_bits(bits):
+    """12-bit two's-complement code from its bits, most significant first."""
+    if len(bits) != 12 or any(b not in (0, 1) for b in bits):
+        raise MeasureError(f"a code needs 12 bits of 0 or 1, got {bits!r}")
+    value = 0
+    for bit in bits:
+        value = 2 * value + bit
+    return value - 4096 if bits[0] else value
+
+
+def logic_level(voltage, supply):
+    """0 or 1 from a node voltage, refusing anything near mid-rail."""
+    if not math.isfinite(voltage):
+        raise MeasureError(f"logic level {voltage} is not a number")
+    if voltage < 0.2 * supply:
+        return 0
+    if voltage > 0.8 * supply:
+        return 1
+    raise MeasureError(f"logic level {voltage:.3f} V is neither 0 nor 1 at {supply} V")
+
+
+def gain_error_pct(code_low, code_high, ideal_span=IDEAL_SPAN):
+    """Span between the 10 % and 90 % codes against its ideal, in percent."""
+    span = code_high - code_low
+    if span <= 0:
+        raise MeasureError(f"the 90 % code {code_high} is not above the 10 % code {code_low}")
+    return 100.0 * (span / ideal_span - 1.0)
+
+
+def mid_deviation_lsb(code_low, code_mid, code_high):
+    """The 50 % code against the line through the 10 % and 90 % codes, in LSB."""
+    return code_mid - 0.5 * (code_low + code_high)
+
+
+def worst_ratio_error_pct(results):
+    """Worst |result / (M x result at M = 1) - 1| over {M: result}, in percent."""
+    if 1 not in results or len(results) < 2:
+        raise MeasureError("need the M = 1 result and at least one more")
+    base = results[1]
+    if base == 0:
+        raise MeasureError("the M = 1 result is zero")
+    return max(abs(results[m] / (m * base) - 1.0) * 100.0 for m in results if m != 1)

@@ -1,0 +1,239 @@
+"""Ramp slope trim, run as a sign-off command bench at one corner.
+
+We convert the test pixel's 10 % and 90 % levels at x1 and M = 1 with trim code
+32, set the code that brings their span to 204.8 codes, and convert the pair
+again to verify. The x16 pair and the 50 % level then give the gain errors and
+the mid-scale deviation. Each simulation is a whole-column deck built from the
+sign-off header and netlist.
+"""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from kumsel import frame, measure
+
+FIXED_UNITS = 93        # DAC units that trim5..trim0 never switch
+MID_CODE = 32
+CODES = range(64)
+FULL_SCALE_X1 = 1.0     # volts at the column for 256 codes at x1
+LEVELS = {"10": 0.10, "50": 0.50, "90": 0.90}
+GAIN_X16 = 16
+
+T_FIRST = 2.6e-6        # first start, after the wake counter
+FRAME = 5.8e-6          # one M = 1 row, 570 cycles, and a little idle
+V_RESET = 2.2           # test pixel gate during the reset samples
+STEP_DELAY = 137 + 80   # cycles from the row start to the transfer phase at M = 1
+
+
+class TrimError(RuntimeError):
+    """The trim cannot go on: a failed simulation or an unusable code."""
+
+
+def trim_code_from_span(span, code=MID_CODE, ideal=measure.IDEAL_SPAN):
+    """Trim code that turns a 10-to-90 % span measured at `code` into the ideal span.
+
+    The slope is proportional to the DAC's units and the span to one over the slope.
+    """
+    if not span > 0:
+        raise TrimError(f"span {span} is not a positive number of codes")
+    units = (FIXED_UNITS + code) * span / ideal
+    new = round(units - FIXED_UNITS)
+    if new not in CODES:
+        raise TrimError(f"span {span} at code {code} asks for code {new}, outside 0 to 63")
+    return new
+
+
+def read_codes(table, count, supply):
+    """The code of each frame, sampled 20 ns after its done pulse.
+
+    Refuses a missing frame, a bit that is neither 0 nor 1, and a clipped frame.
+    """
+    for name in ["time", "v(done)", "v(clip)"] + [f"v(c{i})" for i in range(12)]:
+        if name not in table:
+            raise TrimError(f"the waveform has no column {name}")
+    time = table["time"]
+    dones = measure.crossings(time, table["v(done)"], 0.5 * supply)
+    if len(dones) != count:
+        raise TrimError(f"{len(dones)} frames finished, expected {count}")
+    codes = []
+    for number, done in enumerate(dones, start=1):
+        index = next((i for i, t in enumerate(time) if t >= done + 20e-9), None)
+        if index is None:
+            raise TrimError(f"frame {number} ends with the simulation")
+        try:
+            bits = [measure.logic_level(table[f"v(c{i})"][index], supply) for i in range(11, -1, -1)]
+            clip = measure.logic_level(table["v(clip)"][index], supply)
+        except measure.MeasureError as error:
+            raise TrimError(f"frame {number}: garbled code read: {error}") from error
+        if clip:
+            raise TrimError(f"frame {number} clipped, so its code is out of range")
+        codes.append(measure.code_from_bits(bits))
+    return codes
+
+
+def gate_steps(col_of_gate, levels):
+    """Test pixel gate steps below V_RESET that lower the column by each level.
+
+    col_of_gate is a list of (gate, column) pairs from a DC sweep.
+    """
+    pairs = sorted(col_of_gate)
+    reference = interpolate(pairs, V_RESET)
+    steps = []
+    for level in levels:
+        target = reference - level
+        inverse = sorted((column, gate) for gate, column in pairs)
+        if not inverse[0][0] <= target <= inverse[-1][0]:
+            raise TrimError(f"the follower cannot lower the column by {level} V")
+        steps.append(V_RESET - interpolate(inverse, target))
+    return steps
+
+
+def interpolate(pairs, x):
+    for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
+        if x0 <= x <= x1 and x1 > x0:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    raise TrimError(f"{x} lies outside the sweep")
+
+
+class Corner:
+    """Simulations at the corner that sign-off set up in the environment."""
+
+    def __init__(self, root):
+        try:
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = os.environ["SIGNOFF_DIR"]
+        except KeyError as error:
+            raise TrimError(f"{error.args[0]} is not set") from error
+        self.supply = frame.supply_from_env()
+        self.root = root
+        self.kit_cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                      "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+    def common(self, title):
+        return [title, f".include {self.header}", f".include {self.netlist}",
+                f".include {self.kit_cells}", f".include {self.root}/circuits/kumsel.sp"]
+
+    def run(self, name, lines):
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n.end\n")
+        log = os.path.join(self.folder, f"{name}.log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise TrimError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
+        return log
+
+    def follower_sweep(self):
+        """Column voltage against the test pixel gate, with the bias and column load."""
+        lines = self.common("Test pixel follower sweep") + [
+            "Vdda vdda 0 {vdd}",
+            "Vpd pd 0 0",
+            "Vrs rs 0 {vdd}",
+            "Vg vtest 0 2.2",
+            "Xbias vdda 0 pd ibias_amp ibias_cmp ibias_ramp ibias_load vcasn vcasp bias",
+            "Xload vdda 0 pd col ibias_load column_load",
+            "Xtest vdda 0 col rs vtest test_pixel",
+            ".control", "set num_threads=1",
+            f"dc Vg {V_RESET - 1.5} {V_RESET + 0.1} 0.01",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata follower.dat v(col)", ".endc"]
+        self.run("follower", lines)
+        table = measure.read_table(os.path.join(self.folder, "follower.dat"))
+        gate = table.get("v-sweep") or table.get("vg-sweep") or table.get(list(table)[0])
+        return list(zip(gate, table["v(col)"]))
+
+    def convert(self, name, gain_sel, trim_code, steps):
+        """Convert one frame per gate step, back to back, and return their codes."""
+        root = self.root
+        with open(os.path.join(root, "benches/rig.sp")) as handle:
+            rig = handle.read().replace("$ROOT", root)
+        rig_copy = os.path.join(self.folder, "rig.sp")
+        with open(rig_copy, "w") as handle:
+            handle.write(rig)
+        starts = [T_FIRST + k * FRAME for k in range(len(steps))]
+        stop = starts[-1] + FRAME + 0.2e-6
+        vtest = ["0 0", f"200n {V_RESET}"]
+        for start, step in zip(starts, steps):
+            edge = start + 10e-9 + STEP_DELAY * 10e-9 + 300e-9
+            vtest += [f"{edge:.6g} {V_RESET}", f"{edge + 20e-9:.6g} {V_RESET - step:.6g}",
+                      f"{start + FRAME - 200e-9:.6g} {V_RESET - step:.6g}",
+                      f"{start + FRAME - 180e-9:.6g} {V_RESET}"]
+        pulses = []
+        for start in starts:
+            pulses += [f"{start:.6g} 0", f"{start + 0.2e-9:.6g} {{vddd}}",
+                       f"{start + 20e-9:.6g} {{vddd}}", f"{start + 20.2e-9:.6g} 0"]
+        bit = lambda value, n: "{vddd}" if (value >> n) & 1 else "0"
+        data = f"{name}.dat"
+        columns = "v(done) v(clip) " + " ".join(f"v(c{i})" for i in range(11, -1, -1))
+        lines = self.common(f"Trim conversions {name}") + [
+            f".include {rig_copy}",
+            "Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)",
+            "Vpd pd_src 0 0",
+            "Iph fd_in 0 0",
+            "Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})",
+            "Vstart start_a 0 PWL(" + " ".join(pulses) + ")",
+            "Vload load_a 0 PWL(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0)",
+            "Vm1 m1_a 0 0", "Vm0 m0_a 0 0",
+            f"Vg1 g1_a 0 {bit(gain_sel, 1)}", f"Vg0 g0_a 0 {bit(gain_sel, 0)}",
+        ] + [f"Vt{n} t{n}_a 0 {bit(trim_code, n)}" for n in range(5, -1, -1)] + [
+            "Vtest test_a 0 {vddd}",
+            "Vvt vtest_src 0 PWL(" + " ".join(vtest) + ")",
+            "Rvt vtest_src vtest 1k",
+            ".control", "set num_threads=1",
+            "option method=gear xtrtol=7",
+            f"save {columns}",
+            f"tran 1n {stop:.6g}",
+            "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {data} {columns}", ".endc"]
+        self.run(name, lines)
+        table = measure.read_table(os.path.join(self.folder, data))
+        return read_codes(table, len(steps), self.supply)
+
+
+def trim(corner):
+    """The whole procedure; returns the figures to print."""
+    sweep = corner.follower_sweep()
+    x1 = dict(zip(LEVELS, gate_steps(sweep, [LEVELS[k] * FULL_SCALE_X1 for k in LEVELS])))
+    x16 = dict(zip(LEVELS, gate_steps(sweep, [LEVELS[k] * FULL_SCALE_X1 / GAIN_X16 for k in LEVELS])))
+
+    low, high = corner.convert("mid_code", 0, MID_CODE, [x1["10"], x1["90"]])
+    span_mid = high - low
+    code = trim_code_from_span(span_mid)
+
+    # the verification and the x16 pair need only the code, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        verify = pool.submit(corner.convert, "verify_x1", 0, code, [x1["10"], x1["90"], x1["50"]])
+        pair = pool.submit(corner.convert, "pair_x16", 2, code, [x16["10"], x16["90"]])
+        low1, high1, mid1 = verify.result()
+        low16, high16 = pair.result()
+
+    return {
+        "code": code,
+        "slope_mid_code": measure.IDEAL_SPAN / span_mid,
+        "span_mid_code": span_mid,
+        "span_x1": high1 - low1,
+        "span_x16": high16 - low16,
+        "gain_error_x1_pct": measure.gain_error_pct(low1, high1),
+        "gain_error_x16_pct": measure.gain_error_pct(low16, high16),
+        "inl_lsb": measure.mid_deviation_lsb(low1, mid1, high1),
+    }
+
+
+def main():
+    try:
+        figures = trim(Corner(os.getcwd()))
+    except (TrimError, measure.MeasureError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

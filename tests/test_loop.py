@@ -1,0 +1,49 @@
+import pytest
+
+from kumsel import loop
+
+COMPARATOR = """.subckt comparator vdda vddd vss pd aout ramp az comp ibias
+XMsza aout_in azb out1 vss sg13_hv_pmos w=1u l=1u
+XMsz2 gate2 az out2 vss sg13_hv_nmos w=1u l=1u
+.ends comparator
+"""
+
+RAMPGEN = """.subckt rampgen vdda vss pd sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias
+XMin_fb nload vsc tail vss sg13_hv_nmos w=4u l=2u
+XMs1 sctop ph1 vsc vss sg13_hv_nmos w=0.5u l=0.45u
+XMs2 sctop ph2 vss vss sg13_hv_nmos w=0.5u l=0.45u
+XCsc sctop vss cap_cmim w=10u l=10u
+.ends rampgen
+"""
+
+
+def test_worst_margin_in_both_orders():
+    assert loop.worst_margin(60.0, 48.0) == 48.0
+    assert loop.worst_margin(48.0, 60.0) == 48.0
+    with pytest.raises(loop.LoopError):
+        loop.worst_margin()
+
+
+def test_averaged_switched_capacitor_known_answer():
+    text = loop.average_rampgen(RAMPGEN)
+    # 150 fF at 12.5 MHz averages to 533.33 kohm
+    assert "Rsc_avg vsc vss 5.3333e+05" in text
+    assert "XMs1" not in text and "XCsc" not in text
+    assert "XMin_fb nload vfb tail" in text
+
+
+def test_comparator_cut_at_both_switches():
+    text = loop.cut_comparator(COMPARATOR)
+    assert "XMsza cut1 azb out1" in text and "XMsz2 cut2 az out2" in text
+    assert "Vinj1 aout_in cut1" in text and ".ends comparator_cut" in text
+    with pytest.raises(loop.LoopError):
+        loop.cut_comparator(COMPARATOR.replace("XMsza aout_in", "XMsza other"))
+
+
+def test_figures_missing_or_garbled_fail():
+    assert loop.figures_from("pm_az1 = 61.5\npm_az2 = 70\n", ["pm_az1", "pm_az2"]) == {
+        "pm_az1": 61.5, "pm_az2": 70.0}
+    with pytest.raises(loop.LoopError):
+        loop.figures_from("pm_az1 = 61.5\n", ["pm_az1", "pm_az2"])
+    with pytest.raises(loop.LoopError):
+        loop.figures_from("pm_az1 = nope\n", ["pm_az1"])
