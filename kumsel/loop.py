@@ -137,35 +137,7 @@ XCcomp comp 0 cparasitic c=10f
 .control
 set num_threads=1
 set units=degrees
-alter v.x1.vinj1 acmag=1
-ac dec 40 1e4 1e10
-let tv = -v(x1.cut1)/v(x1.aout_in)
-alter v.x1.vinj1 acmag=0
-alter i.x1.iinj1 acmag=1
-ac dec 40 1e4 1e10
-let ti = i(v.x1.vinj1)/(1 - i(v.x1.vinj1))
-let t1 = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let t1db = db(t1)
-let t1ph = cph(t1)
-meas ac f1 when t1db=0 fall=1
-meas ac ph1 find t1ph at=f1
-let pm1 = 180 + ph1
-echo "pm_az1 = $&pm1"
-alter i.x1.iinj1 acmag=0
-alter v.x1.vinj2 acmag=1
-ac dec 40 1e4 1e10
-let tv = -v(x1.cut2)/v(x1.gate2)
-alter v.x1.vinj2 acmag=0
-alter i.x1.iinj2 acmag=1
-ac dec 40 1e4 1e10
-let ti = i(v.x1.vinj2)/(1 - i(v.x1.vinj2))
-let t2 = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let t2db = db(t2)
-let t2ph = cph(t2)
-meas ac f2 when t2db=0 fall=1
-meas ac ph2 find t2ph at=f2
-let pm2 = 180 + ph2
-echo "pm_az2 = $&pm2"
+{stages}
 .endc
 .end
 """
@@ -214,6 +186,30 @@ def worst_margin(*margins):
     return min(margins)
 
 
+STAGE = """alter v.x1.vinj{n} acmag=1
+ac dec 40 1e4 1e10
+let tv = -v(x1.cut{n})/v(x1.{node})
+alter v.x1.vinj{n} acmag=0
+alter i.x1.iinj{n} acmag=1
+ac dec 40 1e4 1e10
+let ti = i(v.x1.vinj{n})/(1 - i(v.x1.vinj{n}))
+let t{n} = (ac{first}.tv*ti - 1)/(ac{first}.tv + ti + 2)
+let t{n}db = db(t{n})
+let t{n}ph = cph(t{n})
+meas ac f{n} when t{n}db=0 fall=1
+meas ac ph{n} find t{n}ph at=f{n}
+let pm{n} = 180 + ph{n}
+echo "pm_az{n} = $&pm{n}"
+alter i.x1.iinj{n} acmag=0
+"""
+
+
+def az_stages():
+    """Double injection for both stages; each uses two AC runs, so plots ac1 and ac3 hold the voltage runs."""
+    return "".join(STAGE.format(n=n, node=node, first=2 * n - 1)
+                   for n, node in ((1, "aout_in"), (2, "gate2")))
+
+
 def figures_from(log, names):
     values = {}
     for line in log.splitlines():
@@ -258,7 +254,7 @@ def main():
         paths = {"header": header, "netlist": netlist_path, "copies": copies}
         amp = run(folder, "loop_amp", AMP_DECK.format(**paths),
                   ["pm_x1", "pm_x4", "pm_x16", "a0_x1"])
-        az = run(folder, "loop_az", AZ_DECK.format(**paths), ["pm_az1", "pm_az2"])
+        az = run(folder, "loop_az", AZ_DECK.format(stages=az_stages(), **paths), ["pm_az1", "pm_az2"])
         ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["pm_ramp"])
     except (OSError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ def run_bench(tmp_path, bench):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog is not installed")
     image = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), os.path.join(ROOT, "tests/logic", bench),
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tests/logic"), "-o", str(image), os.path.join(ROOT, "tests/logic", bench),
                     os.path.join(ROOT, "rtl/kumsel_ctrl.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr

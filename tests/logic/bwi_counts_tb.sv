@@ -23,14 +23,7 @@ module bwi_counts_tb;
     .sck_o(sck), .trim_o(trim), .ready_o(ready), .done_o(done), .clip_o(clip), .code_o(code)
   );
 
-  int count = 0, reset_at = 12, signal_at = 100;
-  logic signal_half = 1'b0;
-  always @(posedge clk) begin
-    count <= run ? count + 1 : 0;
-    if (tx && !rst) signal_half <= 1'b1;
-    if (rst) signal_half <= 1'b0;
-  end
-  assign comp = run && count >= (signal_half ? signal_at : reset_at);
+  `include "ramp_model.svh"
 
   task automatic frame(input int m_code, input int nr, input int ns, input int want, input logic want_clip);
     reset_at = nr;

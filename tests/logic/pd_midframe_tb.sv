@@ -25,15 +25,7 @@ module pd_midframe_tb;
     .sck_o(sck), .trim_o(trim), .ready_o(ready), .done_o(done), .clip_o(clip), .code_o(code)
   );
 
-  // ramp model: crossing after 12 counts on reset ramps, 100 on signal ramps
-  int count = 0;
-  logic signal_half = 1'b0;
-  always @(posedge clk) begin
-    count <= run ? count + 1 : 0;
-    if (tx && !rst) signal_half <= 1'b1;
-    if (rst) signal_half <= 1'b0;
-  end
-  assign comp = run && count >= (signal_half ? 100 : 12);
+  `include "ramp_model.svh"
 
   task automatic check(input logic condition, input string what);
     if (!condition) begin
