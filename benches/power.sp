@@ -19,14 +19,16 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7
-save i(vdda) i(vddd) v(done)
+save i(vdda) i(vddd) v(vdda) v(vddd) v(done)
 tran 1n 23.2u
+let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
 meas tran frame_end when v(done)=0.6 rise=1
+meas tran p_active avg power from=2.6u to=frame_end
 meas tran ia avg i(vdda) from=2.6u to=frame_end
 meas tran id avg i(vddd) from=2.6u to=frame_end
 meas tran ia_pd avg i(vdda) from=22.2u to=23.2u
 meas tran id_pd avg i(vddd) from=22.2u to=23.2u
-let active_mw = -(vdd*ia + vddd*id)*1e3
+let active_mw = p_active*1e3
 let vdda_ua = -ia*1e6
 let vddd_ua = -id*1e6
 let pd_ua = -(ia_pd + id_pd)*1e6

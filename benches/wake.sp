@@ -18,7 +18,7 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7
-save v(xk.aout)
+save v(xk.aout) v(pd)
 tran 1n 12.7u
 meas tran pd_fall when v(pd)=0.6 fall=1
 meas tran final find v(xk.aout) at=12.5u
