@@ -1,8 +1,8 @@
 CMS modes: x16 mid-scale on the test pixel at M = 1, 2 and 4
 .include circuits/kumsel.sp
 
-* The transfer phase opens (137 + 80 M) cycles after the row starts, and the
-* row starts on the first clock edge after t_start.
+* The transfer phase opens (137 + 80 M) cycles after the row starts, the row
+* takes 238 + 352 M cycles, and it starts on the first clock edge after t_start.
 .param m_sel=0 gain_sel=2 trim_code=32 use_test=1 t_start=2.6u
 .param ramps={pow(2,m_sel)}
 .param t_sig={t_start + 10n + (137 + 80*ramps)*10n + 300n}
@@ -34,12 +34,12 @@ wrdata cms_m1.dat v(run_d) v(comp) v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c
 
 alterparam m_sel=1
 reset
-tran 1n 9.5u
+tran 1n 12.3u
 wrdata cms_m2.dat v(run_d) v(comp) v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
 alterparam m_sel=2
 reset
-tran 1n 11.9u
+tran 1n 19.4u
 wrdata cms_m4.dat v(run_d) v(comp) v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

@@ -22,7 +22,7 @@ LEVELS = {"10": 0.10, "50": 0.50, "90": 0.90}
 GAIN_X16 = 16
 
 T_FIRST = 2.6e-6        # first start, after the wake counter
-FRAME = 5.8e-6          # one M = 1 row, 570 cycles, and a little idle
+FRAME = 6.1e-6          # one M = 1 row, 590 cycles, and a little idle
 V_RESET = 2.2           # test pixel gate during the reset samples
 STEP_DELAY = 137 + 80   # cycles from the row start to the transfer phase at M = 1
 
@@ -161,8 +161,8 @@ class Corner:
         for start, step in zip(starts, steps):
             edge = start + 10e-9 + STEP_DELAY * 10e-9 + 300e-9
             vtest += [f"{edge:.6g} {V_RESET}", f"{edge + 20e-9:.6g} {V_RESET - step:.6g}",
-                      f"{start + FRAME - 200e-9:.6g} {V_RESET - step:.6g}",
-                      f"{start + FRAME - 180e-9:.6g} {V_RESET}"]
+                      f"{start + FRAME - 150e-9:.6g} {V_RESET - step:.6g}",
+                      f"{start + FRAME - 130e-9:.6g} {V_RESET}"]
         pulses = []
         for start in starts:
             pulses += [f"{start:.6g} 0", f"{start + 0.2e-9:.6g} {{vddd}}",

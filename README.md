@@ -67,7 +67,7 @@ LONGEST_RUN.
 
 ## How the column converts
 
-The logic runs at 100 MHz from the bench clock. A row at M = 1 takes 570
+The logic runs at 100 MHz from the bench clock. A row at M = 1 takes 590
 cycles, at M = 4 1646.
 
 | phase | cycles | what happens |
