@@ -1,0 +1,20 @@
+# Bench slips caught by their first runs
+
+**Row length.** The trim spaced its frames 5.8 us apart and the cms deck ended
+its M = 2 and M = 4 transients at 9.5 and 11.9 us, from a row length of
+570 cycles at M = 1. A row is 238 + 352 M cycles (590, 942 and 1646), so the
+trim's second start came while the first row was still running and was
+ignored ("1 frames finished, expected 2"), and the cms frames would have ended
+before their results. Frames are now 6.1 us apart, the cms transients end at
+8.6, 12.3 and 19.4 us, and the cms deck states the row length.
+
+**Unsaved node.** The wake deck measured v(pd) after saving only v(xk.aout),
+so the measure found no vector. It now saves both.
+
+**Parameters in the control block.** The power deck multiplied currents by
+`vdd` and `vddd` inside `.control`, where netlist parameters are not vectors.
+It now integrates v times i of both supplies.
+
+**Measure names.** A `meas` result named like a node (`meas ... v0 find v(v0)`)
+shadows the node in later expressions. Measure names here never repeat a node
+name.
