@@ -4,7 +4,8 @@
 
 Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})
 Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
-Vload load_a 0 PWL(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0)
+* the configuration loads once the bench clock runs
+Vload load_a 0 PWL(0 0 400n 0 400.2n {vddd} 420n {vddd} 420.2n 0)
 Vm1 m1_a 0 {vddd*floor(m_sel/2)}
 Vm0 m0_a 0 {vddd*(m_sel-2*floor(m_sel/2))}
 Vg1 g1_a 0 {vddd*floor(gain_sel/2)}

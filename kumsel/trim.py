@@ -45,34 +45,6 @@ def trim_code_from_span(span, code=MID_CODE, ideal=measure.IDEAL_SPAN):
     return new
 
 
-def read_codes(table, count, supply):
-    """The code of each frame, sampled 20 ns after its done pulse.
-
-    Refuses a missing frame, a bit that is neither 0 nor 1, and a clipped frame.
-    """
-    for name in ["time", "v(done)", "v(clip)"] + [f"v(c{i})" for i in range(12)]:
-        if name not in table:
-            raise TrimError(f"the waveform has no column {name}")
-    time = table["time"]
-    dones = measure.crossings(time, table["v(done)"], 0.5 * supply)
-    if len(dones) != count:
-        raise TrimError(f"{len(dones)} frames finished, expected {count}")
-    codes = []
-    for number, done in enumerate(dones, start=1):
-        index = next((i for i, t in enumerate(time) if t >= done + 20e-9), None)
-        if index is None:
-            raise TrimError(f"frame {number} ends with the simulation")
-        try:
-            bits = [measure.logic_level(table[f"v(c{i})"][index], supply) for i in range(11, -1, -1)]
-            clip = measure.logic_level(table["v(clip)"][index], supply)
-        except measure.MeasureError as error:
-            raise TrimError(f"frame {number}: garbled code read: {error}") from error
-        if clip:
-            raise TrimError(f"frame {number} clipped, so its code is out of range")
-        codes.append(measure.code_from_bits(bits))
-    return codes
-
-
 def gate_steps(col_of_gate, levels):
     """Test pixel gate steps below V_RESET that lower the column by each level.
 
@@ -177,7 +149,7 @@ class Corner:
             "Iph fd_in 0 0",
             "Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})",
             "Vstart start_a 0 PWL(" + " ".join(pulses) + ")",
-            "Vload load_a 0 PWL(0 0 30n 0 30.2n {vddd} 50n {vddd} 50.2n 0)",
+            "Vload load_a 0 PWL(0 0 400n 0 400.2n {vddd} 420n {vddd} 420.2n 0)",
             "Vm1 m1_a 0 0", "Vm0 m0_a 0 0",
             f"Vg1 g1_a 0 {bit(gain_sel, 1)}", f"Vg0 g0_a 0 {bit(gain_sel, 0)}",
         ] + [f"Vt{n} t{n}_a 0 {bit(trim_code, n)}" for n in range(5, -1, -1)] + [
@@ -192,7 +164,7 @@ class Corner:
             f"wrdata {data} {columns}", ".endc"]
         self.run(name, lines)
         table = measure.read_table(os.path.join(self.folder, data))
-        return read_codes(table, len(steps), self.supply)
+        return frame.read_codes(table, len(steps), self.supply)
 
 
 def trim(corner):

@@ -2,13 +2,13 @@ import os
 
 import pytest
 
-from kumsel import measure, trim
+from kumsel import frame, measure, trim
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def read(name, count):
-    return trim.read_codes(measure.read_table(os.path.join(CASES, name)), count, 1.2)
+    return frame.read_codes(measure.read_table(os.path.join(CASES, name)), count, 1.2)
 
 
 def test_code_from_span_known_answers():
@@ -30,17 +30,17 @@ def test_read_codes_good():
 
 
 def test_read_codes_garbled_fails():
-    with pytest.raises(trim.TrimError, match="garbled"):
+    with pytest.raises(measure.MeasureError, match="garbled"):
         read("codes_garbled.dat", 2)
 
 
 def test_read_codes_clipped_fails():
-    with pytest.raises(trim.TrimError, match="clipped"):
+    with pytest.raises(measure.MeasureError, match="clipped"):
         read("codes_clipped.dat", 2)
 
 
 def test_read_codes_missing_frame_fails():
-    with pytest.raises(trim.TrimError, match="1 frames finished"):
+    with pytest.raises(measure.MeasureError, match="1 frames finished"):
         read("codes_missing.dat", 2)
 
 

@@ -18,3 +18,14 @@ It now integrates v times i of both supplies.
 **Measure names.** A `meas` result named like a node (`meas ... v0 find v(v0)`)
 shadows the node in later expressions. Measure names here never repeat a node
 name.
+
+**Configuration before the clock.** The configuration's load pulse came at 30
+to 50 ns, before the bench clock starts at 300 ns, so no configuration was ever
+loaded. The dark conversion hid it (its settings are the reset values), and the
+trim's first run showed it: both levels converted on the dark pixel gave one
+code. The load now comes at 400 ns.
+
+**Logic across transients.** After `reset` between two transients, the
+co-simulated logic stopped: a second transient saw no row start and no
+configuration. The cms deck therefore runs its three rows (M = 1, 2, 4) in one
+transient with its own configuration sources.
