@@ -42,7 +42,39 @@ named, and from the run named. Sign-off corners: tt (3.3 V, 27 C), slow (ss,
 3.0 V, -20 C, res and cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap
 bcs, vddd 1.32 V).
 
-RESULTS_TABLE
+Figures from `signoff run signoff/kumsel.toml` inside `.ci/run`, from a clean
+clone, 2026-12-21; every one is on the schematic.
+
+| row | figure | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| cms_modes | worst ratio error over M = 2 and 4, x16 mid-scale | at most 1 % | 0.90 % (codes 111, 222, 448) | not run (tt only) | not run (tt only) |
+| gain_error_x1 | trimmed 10-to-90 % span against 204.8 codes, x1 | within 2 % | -0.88 % | -0.39 % | +0.10 % |
+| gain_error_x16 | the same at x16, same trim | within 2.5 % | -1.37 % | -0.88 % | -0.88 % |
+| inl_mid | 50 % code against the line through the 10 % and 90 % codes | within 2 LSB (extracted core) | 1.5 LSB | 1.0 LSB | 0.5 LSB |
+| noise_x16 | .noise at x16, 10 kHz to 50 MHz, at the column | at most 200 uVrms | 147.7 uVrms, 3.97 e- | not run (tt only) | not run (tt only) |
+| offset_sigma | dark offset from crossing times, 30 mismatch samples | at most 0.5 LSB sigma | 0.143 LSB (mean -0.28) | not run (tt only) | not run (tt only) |
+| reset_window | reset crossing, dark, M = 1, x1 | 8 to 56 counts | 17.0 | 17.3 | 16.7 |
+| wake | pd released to aout within 1.95 mV at x1 | at most 2 us | 0.41 us | 0.39 us | 0.43 us |
+| bias_startup | supplies from zero to bias within 1 % | at most 2 us | 1.18 us | 1.21 us | 1.09 us |
+| power_active | both supplies over an M = 4 frame, logic excluded | at most 1 mW | 0.363 mW | not run (tt only) | not run (tt only) |
+| powerdown_current | both supplies in power-down, clock running, logic excluded | at most 2 uA | not run (fast only) | not run (fast only) | 0.74 uA |
+| phase_margin_x1 | amplifier loop at x1 with its loads | at least 55 deg (extracted) | 67.6 deg | 67.1 deg | 68.3 deg |
+| phase_margin_autozero | worst comparator stage in its auto-zero loop | at least 45 deg | 89.3 deg | 74.3 deg | 89.6 deg |
+| phase_margin_ramp_ref | ramp reference loop, switched capacitor averaged | at least 45 deg | 60.1 deg | 60.3 deg | 59.7 deg |
+| model_*, logic_*, flow_* | the model, the logic's bench and its flow | see the limits file | not built | not built | not built |
+
+cms_modes is met with little margin: the M = 4 result is 4 codes above four
+times the M = 1 result, a drift of about one code over the four signal ramps.
+Other figures of the same run: amplifier A0 83.0, 83.2 and 81.0 dB; trim codes
+22, 33 and 12, from mid-code slopes of 1.084, 0.994 and 1.191 of target (the
+trim can reach 0.96 to 1.344); conversion gain 44.6 uV/e- at the floating
+diffusion (3.59 fF) with a follower gain of 0.835; dark offset of a single
+nominal run -0.23, -0.80 and -0.07 LSB. The power figures hold the analog, the
+kit buffers, the level shifters and the clock gate: the logic runs in d_cosim
+and draws no current there, so its own share is still to be added (listed in
+`signoff/pending`). inl_mid and phase_margin_x1 are specified on the extracted
+amplifier and comparator, which are not drawn yet; their schematic figures
+stand until then.
 
 `signoff/pending` lists every row and part that is not met or not built, with
 its reason. CI prints it.
@@ -62,8 +94,12 @@ make frame      # builds the RTL and converts one typical dark frame on the whol
 .ci/run         # installs what CI uses, then make check: RTL build, pytest, signoff run signoff/kumsel.toml
 ```
 
-`make check` is the test command that CI calls. A whole sign-off run takes
-LONGEST_RUN.
+`make check` is the test command that CI calls. On 8 cores the whole of
+`.ci/run` took 53 minutes, 50 of them in the sign-off's spec check (2994 s).
+The longest single bench is cms: three rows at M = 1, 2 and 4 in one 35.6 us
+transient, about 30 minutes of CPU on one thread. One M = 1 frame takes 437 s
+of CPU alone and 7 to 8 minutes under CI's load, against the 60 s planned, so
+CI runs past its 30-minute aim (listed in `signoff/pending`).
 
 ## How the column converts
 
