@@ -32,18 +32,15 @@ is built; the other columns are a lumped 10 pF of cap_cmim on the ramp.
 | temperature | 27 C | -20 to 85 C |
 
 Full scale at x1 is 1.0 V at the amplifier output, so one LSB is 3.9 mV at
-M = 1. The reset crossing sits about 12 to 16 counts into the ramp, which
-leaves 256 - Nr codes (about 0.94 V) for the signal.
+M = 1. The reset crossing sits about 17 counts into the ramp (16.7 to 17.3 in
+the sign-off run below), which leaves 256 - Nr codes for the signal.
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet), at the corner
-named, and from the run named. Sign-off corners: tt (3.3 V, 27 C), slow (ss,
-3.0 V, -20 C, res and cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap
-bcs, vddd 1.32 V).
-
-Figures from `signoff run signoff/kumsel.toml` inside `.ci/run`, from a clean
-clone, 2026-12-21; every one is on the schematic.
+Every figure below is from the schematic (nothing is drawn yet), from
+`signoff run signoff/kumsel.toml` inside `.ci/run` in a clean clone,
+2026-12-21. Sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, res and
+cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap bcs, vddd 1.32 V).
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -63,8 +60,9 @@ clone, 2026-12-21; every one is on the schematic.
 | phase_margin_ramp_ref | ramp reference loop, switched capacitor averaged | at least 45 deg | 60.1 deg | 60.3 deg | 59.7 deg |
 | model_*, logic_*, flow_* | the model, the logic's bench and its flow | see the limits file | not built | not built | not built |
 
-cms_modes is met with little margin: the M = 4 result is 4 codes above four
-times the M = 1 result, a drift of about one code over the four signal ramps.
+cms_modes is met with little margin: the M = 4 result is 448 against four
+times the M = 1 result of 111. Where the extra codes come from is not traced
+yet.
 Other figures of the same run: amplifier A0 83.0, 83.2 and 81.0 dB; trim codes
 22, 33 and 12, from mid-code slopes of 1.084, 0.994 and 1.191 of target (the
 trim can reach 0.96 to 1.344); conversion gain 44.6 uV/e- at the floating
