@@ -3,10 +3,11 @@
 PYTHON ?= python3
 BUILD  := build
 RTL    := rtl/kumsel_ctrl.sv rtl/kumsel_ctrl_cosim.sv
+STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl test signoff check frame clean
+.PHONY: all rtl synth test signoff check frame clean
 
-all: rtl
+all: rtl synth
 
 rtl: $(BUILD)/kumsel_ctrl.vvp
 
@@ -14,14 +15,23 @@ $(BUILD)/kumsel_ctrl.vvp: $(RTL)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -s kumsel_ctrl_cosim -o $@ $(RTL)
 
+# the control logic mapped to sg13g2 standard cells
+synth: $(BUILD)/synth/kumsel_ctrl.v
+
+$(BUILD)/synth/kumsel_ctrl.v: rtl/kumsel_ctrl.sv flow/synth.ys
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(BUILD)/synth
+	cp $(STDLIB) $(BUILD)/synth/stdcell_typ.lib
+	yosys -q -l $(BUILD)/synth/yosys.log flow/synth.ys
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl synth
 	signoff run signoff/kumsel.toml
 
 # what CI runs: build from source, the unit tests, then the whole sign-off
-check: rtl
+check: rtl synth
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending

@@ -7,7 +7,7 @@
 * logic is stopped by one static kit gate while pd is high.
 
 .subckt kumsel vdda vddd vss clk gclk pd_d
-+ rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d
++ rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + fd_in vtest comp
 
@@ -34,10 +34,11 @@ XL15 vdda vddd vss trim3_d trim3 kumsel_line
 XL16 vdda vddd vss trim2_d trim2 kumsel_line
 XL17 vdda vddd vss trim1_d trim1 kumsel_line
 XL18 vdda vddd vss trim0_d trim0 kumsel_line
+XL19 vdda vddd vss settle_d settle kumsel_line
 
 * shared bias and ramp
 Xbias vdda vss pd ibias_amp ibias_cmp ibias_ramp ibias_load vcasn vcasp bias
-Xramp vdda vss pd sck trim5 trim4 trim3 trim2 trim1 trim0 run hold ramp_rst ramp ibias_ramp rampgen
+Xramp vdda vss pd settle sck trim5 trim4 trim3 trim2 trim1 trim0 run hold ramp_rst ramp ibias_ramp rampgen
 
 * the other columns' comparator inputs on the ramp, 4 x 2.5 pF
 XClump1 ramp vss cap_cmim w=40.82u l=40.82u
@@ -48,7 +49,7 @@ XClump4 ramp vss cap_cmim w=40.82u l=40.82u
 * the column
 Xpix vdda vss col rs rst tx fd_in pixel
 Xtest vdda vss col rs_test vtest test_pixel
-Xload vdda vss pd col ibias_load column_load
+Xload vdda vss pd settle col ibias_load column_load
 Xamp vdda vss pd col aout amp_rst g4 g16 ibias_amp vcasn vcasp colamp
 Xcmp vdda vddd vss pd aout ramp az comp ibias_cmp comparator
 

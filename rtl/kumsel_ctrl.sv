@@ -5,12 +5,12 @@
 // inverted between the two halves, so the counter ends at M(Ns - Nr) - 1 and
 // the result is that value sign-extended and incremented in 12 bits. Power-down
 // clears the sequencer and the wake counter asynchronously, and both leave
-// reset through two flops once the gated clock runs again. The reset-type
-// controls leave the module active low, so an all-zero output word is the
-// safe state with the amplifier, comparator and ramp held in reset.
+// reset through two flops once the gated clock runs again; settle stays high
+// until the wake counter has run. The reset-type controls leave the module
+// active low, so an all-zero output word holds the analog in reset.
 module kumsel_ctrl #(
   parameter int ResetCycles    = 100,
-  parameter int PixelRstCycles = 90,
+  parameter int PixelRstCycles = 50,
   parameter int PdResetCycles  = 40,
   parameter int PreRunCycles   = 12,
   parameter int HoldCycles     = 8,
@@ -19,10 +19,10 @@ module kumsel_ctrl #(
   parameter int ReturnCycles   = 16,
   parameter int ResetRamp      = 64,
   parameter int SignalRamp     = 256,
-  parameter int TransferCycles = 100,
+  parameter int TransferCycles = 151,  // signal ramps on the reset ramps' sck phase
   parameter int TxStart        = 10,
   parameter int TxCycles       = 40,
-  parameter int WakeCycles     = 200,
+  parameter int WakeCycles     = 180,
   parameter int SyncLatency    = 2
 ) (
   input  logic        clk_i,        // gated clock, stopped while pd_i is high
@@ -49,6 +49,7 @@ module kumsel_ctrl #(
   output logic        ramp_rst_no,
   output logic        sck_o,
   output logic [5:0]  trim_o,
+  output logic        settle_o,     // fast settling of bias and ramp reference
   output logic        ready_o,
   output logic        done_o,
   output logic        clip_o,
@@ -61,9 +62,30 @@ module kumsel_ctrl #(
   } phase_e;
 
   // configuration, loaded on enable only
+  logic [1:0] cfg_m_q, cfg_gain_q;
+  logic [5:0] cfg_trim_q;
+  logic       cfg_test_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      cfg_m_q    <= 2'd0;
+      cfg_gain_q <= 2'd0;
+      cfg_trim_q <= 6'd32;
+      cfg_test_q <= 1'b0;
+    end else if (cfg_load_i) begin
+      cfg_m_q    <= cfg_m_i;
+      cfg_gain_q <= cfg_gain_i;
+      cfg_trim_q <= cfg_trim_i;
+      cfg_test_q <= cfg_test_i;
+    end
+  end
+
+  // A row runs on the configuration it started with, so a load during a row
+  // cannot change M, gain, trim or pixel between its two halves.
   logic [1:0] m_q, gain_q;
   logic [5:0] trim_q;
   logic       test_q;
+  logic       row_start;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -71,11 +93,11 @@ module kumsel_ctrl #(
       gain_q <= 2'd0;
       trim_q <= 6'd32;
       test_q <= 1'b0;
-    end else if (cfg_load_i) begin
-      m_q    <= cfg_m_i;
-      gain_q <= cfg_gain_i;
-      trim_q <= cfg_trim_i;
-      test_q <= cfg_test_i;
+    end else if (row_start) begin
+      m_q    <= cfg_m_q;
+      gain_q <= cfg_gain_q;
+      trim_q <= cfg_trim_q;
+      test_q <= cfg_test_q;
     end
   end
 
@@ -84,12 +106,14 @@ module kumsel_ctrl #(
   assign g4_o   = gain_q == 2'd1;
 
   // power-down reset, released through two flops on the gated clock
-  logic       pd_rst_n;
+  logic       pd_rst_n, por_pd_n;
   logic [1:0] pd_sync_q;
 
-  always_ff @(posedge clk_i or negedge rst_ni or posedge pd_i) begin
-    if (!rst_ni || pd_i) pd_sync_q <= 2'b00;
-    else                 pd_sync_q <= {pd_sync_q[0], 1'b1};
+  assign por_pd_n = rst_ni && !pd_i;
+
+  always_ff @(posedge clk_i or negedge por_pd_n) begin
+    if (!por_pd_n) pd_sync_q <= 2'b00;
+    else           pd_sync_q <= {pd_sync_q[0], 1'b1};
   end
 
   assign pd_rst_n = pd_sync_q[1];
@@ -98,17 +122,27 @@ module kumsel_ctrl #(
   logic [7:0] wake_q;
 
   always_ff @(posedge clk_i or negedge pd_rst_n) begin
-    if (!pd_rst_n)                wake_q <= '0;
+    if (!pd_rst_n)                 wake_q <= '0;
     else if (wake_q != WakeCycles) wake_q <= wake_q + 8'd1;
   end
 
   assign ready_o = wake_q == WakeCycles;
 
+  always_ff @(posedge clk_i or negedge pd_rst_n) begin
+    if (!pd_rst_n) settle_o <= 1'b1;
+    else           settle_o <= !ready_o;
+  end
+
   // sck divider, 12.5 MHz for the ramp reference
+  // It restarts with each row, so every ramp of every row starts at the same
+  // sck phase and the reference's residual ripple gives the same offset.
   logic [1:0] sck_div_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      sck_div_q <= '0;
+      sck_o     <= 1'b0;
+    end else if (row_start) begin
       sck_div_q <= '0;
       sck_o     <= 1'b0;
     end else begin
@@ -151,6 +185,7 @@ module kumsel_ctrl #(
 
   logic last_cycle;
   assign last_cycle = cycle_q == phase_len - 9'd1;
+  assign row_start  = phase_q == Idle && start_i && ready_o;
 
   always_ff @(posedge clk_i or negedge pd_rst_n) begin
     if (!pd_rst_n) begin
@@ -160,7 +195,7 @@ module kumsel_ctrl #(
     end else if (phase_q == Idle) begin
       cycle_q <= '0;
       ramp_q  <= '0;
-      if (start_i && ready_o) phase_q <= Reset;
+      if (row_start) phase_q <= Reset;
     end else if (last_cycle) begin
       cycle_q <= '0;
       case (phase_q)

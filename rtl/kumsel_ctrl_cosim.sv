@@ -1,12 +1,13 @@
 `timescale 1ns / 1ps
 
-// One input and one output vector around kumsel_ctrl for ngspice's d_cosim.
-// Bit 0 of each vector is the last node in the instance's list. Neither vector
-// may pass 32 bits: a wider one leaves d_cosim's outputs stuck and can stall
-// the simulation, so ready stays inside.
+// Ports of kumsel_ctrl as vectors for ngspice's d_cosim. Bit 0 of each
+// vector is the last node of its part of the instance's list. No port may pass
+// 32 bits: a wider one leaves d_cosim's outputs stuck and can stall the
+// simulation, so the status bits take a second output port.
 module kumsel_ctrl_cosim (
   input  logic [16:0] din,
-  output logic [31:0] dout
+  output logic [31:0] dout,
+  output logic [1:0]  dext
 );
 
   kumsel_ctrl u_ctrl (
@@ -33,7 +34,8 @@ module kumsel_ctrl_cosim (
     .ramp_rst_no(dout[21]),
     .sck_o      (dout[20]),
     .trim_o     (dout[19:14]),
-    .ready_o    (),
+    .settle_o   (dext[1]),
+    .ready_o    (dext[0]),
     .done_o     (dout[13]),
     .clip_o     (dout[12]),
     .code_o     (dout[11:0])

@@ -25,4 +25,9 @@ def test_power_down_mid_frame(tmp_path):
 
 def test_counts_at_window_edges(tmp_path):
     output = run_bench(tmp_path, "bwi_counts_tb.sv")
-    assert "10 passed, 0 failed" in output, output
+    assert "12 passed, 0 failed" in output, output
+
+
+def test_wake_settle_and_row_configuration(tmp_path):
+    output = run_bench(tmp_path, "sequence_tb.sv")
+    assert "13 passed, 0 failed" in output, output

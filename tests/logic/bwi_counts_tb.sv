@@ -20,7 +20,7 @@ module bwi_counts_tb;
     .cfg_load_i(load), .cfg_m_i(m), .cfg_gain_i(2'd0), .cfg_trim_i(6'd32), .cfg_test_i(1'b0),
     .rs_o(rs), .rs_test_o(rs_test), .rst_o(rst), .tx_o(tx), .amp_rst_no(amp_rst_n), .az_no(az_n),
     .g4_o(g4), .g16_o(g16), .ramp_run_o(run), .ramp_hold_no(hold_n), .ramp_rst_no(ramp_rst_n),
-    .sck_o(sck), .trim_o(trim), .ready_o(ready), .done_o(done), .clip_o(clip), .code_o(code)
+    .sck_o(sck), .trim_o(trim), .settle_o(), .ready_o(ready), .done_o(done), .clip_o(clip), .code_o(code)
   );
 
   `include "ramp_model.svh"
@@ -54,6 +54,8 @@ module bwi_counts_tb;
     frame(0, 12, 0, -12, 1'b1);       // signal crossing at count 0
     frame(2, 0, 256, 1024, 1'b1);     // no signal crossing: full window, clipped
     frame(0, 12, 12, 0, 1'b0);
+    frame(0, 12, 999, 244, 1'b1);    // no signal crossing after a good reset crossing
+    frame(2, 12, 999, 976, 1'b1);
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
   end

@@ -22,7 +22,7 @@ module pd_midframe_tb;
     .cfg_load_i(load), .cfg_m_i(2'd0), .cfg_gain_i(2'd0), .cfg_trim_i(6'd32), .cfg_test_i(1'b0),
     .rs_o(rs), .rs_test_o(rs_test), .rst_o(rst), .tx_o(tx), .amp_rst_no(amp_rst_n), .az_no(az_n),
     .g4_o(g4), .g16_o(g16), .ramp_run_o(run), .ramp_hold_no(hold_n), .ramp_rst_no(ramp_rst_n),
-    .sck_o(sck), .trim_o(trim), .ready_o(ready), .done_o(done), .clip_o(clip), .code_o(code)
+    .sck_o(sck), .trim_o(trim), .settle_o(), .ready_o(ready), .done_o(done), .clip_o(clip), .code_o(code)
   );
 
   `include "ramp_model.svh"

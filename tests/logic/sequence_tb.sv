@@ -1,0 +1,116 @@
+`timescale 1ns / 1ps
+
+// Wake timing, settle, configuration taken at the row start, and the sck
+// phase at the start of every conversion ramp.
+module sequence_tb;
+
+  localparam int MinWakeCycles = 150;   // analog settling after pd falls, with margin
+  localparam int MaxWakeCycles = 200;   // the specification's 2 us
+
+  logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, start = 1'b0, comp, load = 1'b0;
+  logic [1:0] m = 2'd0, gain = 2'd0;
+  logic rs, rs_test, rst, tx, amp_rst_n, az_n, g4, g16, run, hold_n, ramp_rst_n, sck;
+  logic settle, ready, done, clip;
+  logic [5:0]  trim;
+  logic [11:0] code;
+  int failures = 0, checks = 0;
+
+  logic gclk;
+  assign gclk = clk & ~pd;
+  always #5 clk = ~clk;
+
+  kumsel_ctrl u_dut (
+    .clk_i(gclk), .rst_ni(rst_n), .pd_i(pd), .start_i(start), .comp_i(comp),
+    .cfg_load_i(load), .cfg_m_i(m), .cfg_gain_i(gain), .cfg_trim_i(6'd20), .cfg_test_i(1'b0),
+    .rs_o(rs), .rs_test_o(rs_test), .rst_o(rst), .tx_o(tx), .amp_rst_no(amp_rst_n), .az_no(az_n),
+    .g4_o(g4), .g16_o(g16), .ramp_run_o(run), .ramp_hold_no(hold_n), .ramp_rst_no(ramp_rst_n),
+    .sck_o(sck), .trim_o(trim), .settle_o(settle), .ready_o(ready), .done_o(done),
+    .clip_o(clip), .code_o(code)
+  );
+
+  `include "ramp_model.svh"
+
+  task automatic check(input logic condition, input string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %0t: %s", $time, what);
+    end
+  endtask
+
+  task automatic pulse_start();
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+  endtask
+
+  // sck level and divider phase where each conversion ramp starts
+  int   ramp_starts = 0, sck_phase_misses = 0;
+  logic run_q = 1'b0;
+  logic [2:0] sck_phase_first;
+
+  always @(posedge gclk) begin
+    run_q <= run;
+    if (run && !run_q && u_dut.phase_q != u_dut.PreRun) begin
+      if (ramp_starts == 0) sck_phase_first = {sck, u_dut.sck_div_q};
+      else if ({sck, u_dut.sck_div_q} != sck_phase_first) sck_phase_misses++;
+      ramp_starts++;
+    end
+  end
+
+  int wake_cycles;
+
+  initial begin
+    #22 rst_n = 1'b1;
+    #1 check(settle && !ready, "settle high and ready low after power-on reset");
+    wait (ready);
+    repeat (2) @(posedge clk);
+    #1 check(!settle, "settle low once ready");
+
+    // power-down, then starts while the wake counter runs
+    #3 pd = 1'b1;
+    #1 check(settle && !ready, "settle high at once in power-down");
+    #300 pd = 1'b0;
+    wake_cycles = 0;
+    fork
+      begin
+        repeat (MinWakeCycles - 5) @(posedge clk) wake_cycles++;
+      end
+      begin
+        repeat (10) @(posedge clk);
+        pulse_start();
+        repeat (60) @(posedge clk);
+        pulse_start();
+      end
+    join
+    check(!ready && settle, $sformatf("not ready %0d cycles after pd falls", MinWakeCycles - 5));
+    check(!rs && !run && !amp_rst_n, "starts during the wake counter refused");
+    repeat (MaxWakeCycles - MinWakeCycles + 5) @(posedge clk);
+    check(ready, $sformatf("ready %0d cycles after pd falls", MaxWakeCycles));
+
+    // M = 4 row with gain x16; a load of M = 1 and x1 during its reset half
+    @(negedge clk) begin m = 2'd2; gain = 2'd2; load = 1'b1; end
+    @(negedge clk) load = 1'b0;
+    reset_at = 12;
+    signal_at = 100;
+    pulse_start();
+    wait (run);
+    @(negedge clk) begin m = 2'd0; gain = 2'd0; load = 1'b1; end
+    @(negedge clk) load = 1'b0;
+    @(posedge done) #1;
+    check($signed(code) == 352 && !clip, $sformatf("M = 4 row keeps its M after a load: 352, got %0d", $signed(code)));
+    check(g16 && !g4, "gain held through the row");
+
+    // the next row takes the new configuration
+    pulse_start();
+    @(posedge done) #1;
+    check($signed(code) == 88 && !clip, $sformatf("next row at M = 1: 88, got %0d", $signed(code)));
+    check(!g16 && !g4, "next row at x1");
+    check(trim == 6'd20, "trim taken at the row start");
+
+    check(ramp_starts == 10, $sformatf("ramp starts counted: %0d", ramp_starts));
+    check(sck_phase_misses == 0, $sformatf("%0d ramps started at another sck phase", sck_phase_misses));
+    $display("%0d passed, %0d failed", checks - failures, failures);
+    $finish;
+  end
+
+endmodule
