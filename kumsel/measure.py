@@ -46,23 +46,28 @@ def crossings(time, value, level, rising=True):
     return found
 
 
-def ramp_counts(time, run, comp, level, period=PERIOD, latency=2):
+def ramp_counts(time, run, comp, level, period=PERIOD, cut=False):
     """Crossing time of each ramp in clock periods after the ramp starts.
 
-    A ramp runs from a rising to a falling edge of run. The comparator's first
-    rising edge up to `latency` periods after the ramp ends counts, as the
-    logic's delayed count window does. A ramp with no crossing gives None.
+    A ramp runs from a rising to a falling edge of run, both as the logic
+    drives them. The comparator's first rising edge while run is high counts;
+    the logic's count window is shifted by its synchroniser's latency, so it
+    sees exactly those crossings. A ramp with no crossing gives None. With cut,
+    the simulation may end inside the last ramp once its crossing is in.
     """
     starts = crossings(time, run, level, rising=True)
     stops = crossings(time, run, level, rising=False)
     rises = crossings(time, comp, level, rising=True)
     counts = []
-    for start in starts:
+    for number, start in enumerate(starts):
         stop = next((t for t in stops if t > start), None)
-        if stop is None:
+        last = number == len(starts) - 1
+        if stop is None and not (cut and last):
             raise MeasureError(f"ramp from {start:.4g} s never ends")
-        end = stop + latency * period
+        end = time[-1] if stop is None else stop
         first = next((t for t in rises if start <= t <= end), None)
+        if first is None and stop is None:
+            raise MeasureError(f"the simulation ends inside the ramp from {start:.4g} s before its crossing")
         counts.append(None if first is None else (first - start) / period)
     return counts
 
@@ -119,3 +124,20 @@ def worst_ratio_error_pct(results):
     if base == 0:
         raise MeasureError("the M = 1 result is zero")
     return max(abs(results[m] / (m * base) - 1.0) * 100.0 for m in results if m != 1)
+
+
+def line_deviation(time, value):
+    """Worst deviation of a waveform from its least-squares line, signed, in its own unit."""
+    count = len(time)
+    if count < 3 or len(value) != count:
+        raise MeasureError("a line fit needs three points or more in equal lists")
+    if not all(math.isfinite(v) for v in value):
+        raise MeasureError("the waveform holds a value that is not a number")
+    mean_t = sum(time) / count
+    mean_v = sum(value) / count
+    spread = sum((t - mean_t) ** 2 for t in time)
+    if spread <= 0:
+        raise MeasureError("the waveform has no time span")
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(time, value)) / spread
+    residuals = [v - mean_v - slope * (t - mean_t) for t, v in zip(time, value)]
+    return max(residuals, key=abs)

@@ -62,6 +62,14 @@ def gate_steps(col_of_gate, levels):
     return steps
 
 
+def sweep_pairs(table, gate="v-sweep", column="v(col)"):
+    """(gate, column) pairs of the follower sweep; both columns must be there."""
+    for name in (gate, column):
+        if name not in table:
+            raise TrimError(f"the follower sweep has no column {name}")
+    return list(zip(table[gate], table[column]))
+
+
 def interpolate(pairs, x):
     for (x0, y0), (x1, y1) in zip(pairs, pairs[1:]):
         if x0 <= x <= x1 and x1 > x0:
@@ -81,8 +89,10 @@ class Corner:
             raise TrimError(f"{error.args[0]} is not set") from error
         self.supply = frame.supply_from_env()
         self.root = root
-        self.kit_cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                      "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        kit = os.environ.get("PDK_ROOT")
+        if not kit:
+            raise TrimError("PDK_ROOT is not set")
+        self.kit_cells = os.path.join(kit, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
     def common(self, title):
         return [title, f".include {self.header}", f".include {self.netlist}",
@@ -115,9 +125,7 @@ class Corner:
             "set wr_singlescale", "set wr_vecnames",
             "wrdata follower.dat v(col)", ".endc"]
         self.run("follower", lines)
-        table = measure.read_table(os.path.join(self.folder, "follower.dat"))
-        gate = table.get("v-sweep") or table.get("vg-sweep") or table.get(list(table)[0])
-        return list(zip(gate, table["v(col)"]))
+        return sweep_pairs(measure.read_table(os.path.join(self.folder, "follower.dat")))
 
     def convert(self, name, gain_sel, trim_code, steps):
         """Convert one frame per gate step, back to back, and return their codes."""

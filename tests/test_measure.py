@@ -40,11 +40,6 @@ def test_ramp_counts_swapped_edge_finds_no_crossing():
     assert measure.ramp_counts(time, run, comp, 0.5) != [pytest.approx(12.3, abs=0.5)]
 
 
-def test_ramp_counts_late_crossing_inside_latency():
-    time, run, comp = ramp_waveform([100 * NS], 64, [65.5])
-    assert measure.ramp_counts(time, run, comp, 0.5) == [pytest.approx(65.5, abs=1e-6)]
-
-
 def test_cds_offset_sub_lsb_sign_and_average():
     assert measure.cds_offset([12.2], [12.5]) == pytest.approx(0.3)
     assert measure.cds_offset([12.5], [12.2]) == pytest.approx(-0.3)
@@ -109,6 +104,80 @@ def test_read_table_missing_and_garbled(tmp_path):
         measure.read_table(short)
 
 
-def test_frame_figures_needs_every_column():
+
+def test_ramp_counts_crossing_after_the_ramp_is_not_counted():
+    # the logic counts only crossings while run is high: 256.5 counts into a
+    # 256-count ramp gives a clipped row, 255.5 a count
+    time, run, comp = ramp_waveform([100 * NS], 256, [256.5])
+    assert measure.ramp_counts(time, run, comp, 0.5) == [None]
+    time, run, comp = ramp_waveform([100 * NS], 256, [255.5])
+    assert measure.ramp_counts(time, run, comp, 0.5) == [pytest.approx(255.5, abs=1e-6)]
+
+
+def test_ramp_counts_cut_last_ramp():
+    time, run, comp = ramp_waveform([100 * NS, 1000 * NS], 64, [12.0, 20.0])
+    end = next(i for i, t in enumerate(time) if t > 1000 * NS + 30 * 10 * NS)
+    cut = (time[:end], run[:end], comp[:end])
     with pytest.raises(measure.MeasureError):
-        frame.frame_figures({"time": [0, 1], "v(run_d)": [0, 0]}, 1, 1.2)
+        measure.ramp_counts(*cut, 0.5)
+    assert measure.ramp_counts(*cut, 0.5, cut=True) == [pytest.approx(12.0, abs=1e-6), pytest.approx(20.0, abs=1e-6)]
+    early = next(i for i, t in enumerate(time) if t > 1000 * NS + 10 * 10 * NS)
+    with pytest.raises(measure.MeasureError, match="before its crossing"):
+        measure.ramp_counts(time[:early], run[:early], comp[:early], 0.5, cut=True)
+
+
+def row_table(crossings, length=(12, 64, 64, 256, 256)):
+    """One row of ramps: pre-run, then reset and signal ramps, with their crossings."""
+    starts = [100 * NS + k * 3000 * NS for k in range(len(crossings))]
+    time, run, comp = [0.0], [0.0], [0.0]
+    for start, cross, count in zip(starts, crossings, length):
+        t, r, c = ramp_waveform([start], count, [cross])
+        time += t[1:]
+        run += r[1:]
+        comp += c[1:]
+    return {"time": time, "v(run_d)": [1.2 * v for v in run], "v(comp)": [1.2 * v for v in comp]}
+
+
+def test_row_crossings_skip_pre_run_and_keep_halves(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    table = row_table([5.0, 12.2, 12.6, 40.4, 41.0])
+    row = frame.row_crossings(table, 2)
+    assert row["pre_run"] == pytest.approx(5.0)
+    assert row["reset"] == [pytest.approx(12.2), pytest.approx(12.6)]
+    assert row["signal"] == [pytest.approx(40.4), pytest.approx(41.0)]
+    assert row["offset_lsb"] == pytest.approx(28.3)
+
+
+def test_row_crossings_from_a_later_start_and_cut_end(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    table = row_table([5.0, 12.0, 30.0, 6.0, 13.0, 31.5], length=(12, 64, 256, 12, 64, 256))
+    later = frame.row_crossings(table, 1, start=9000 * NS - 50 * NS)
+    assert later["offset_lsb"] == pytest.approx(18.5)
+    end = next(i for i, t in enumerate(table["time"]) if t > 15100 * NS + 40 * 10 * NS)
+    cut = {name: values[:end] for name, values in table.items()}
+    assert frame.row_crossings(cut, 1, start=8950 * NS, cut=True)["offset_lsb"] == pytest.approx(18.5)
+    with pytest.raises(measure.MeasureError):
+        frame.row_crossings(cut, 1, start=8950 * NS)
+
+
+def test_row_crossings_needs_every_column_and_ramp(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    with pytest.raises(measure.MeasureError):
+        frame.row_crossings({"time": [0, 1], "v(run_d)": [0, 0]}, 1)
+    with pytest.raises(measure.MeasureError, match="expected 5"):
+        frame.row_crossings(row_table([5.0, 12.2, 40.4]), 2)
+
+
+def test_line_deviation_known_answer_and_sign():
+    time = [k * 1e-9 for k in range(101)]
+    line = [1e-3 * k for k in range(101)]
+    assert measure.line_deviation(time, line) == pytest.approx(0.0, abs=1e-12)
+    bumped = list(line)
+    bumped[50] += 0.4e-3
+    assert measure.line_deviation(time, bumped) == pytest.approx(0.4e-3 * (1 - 1 / 101), rel=0.05)
+    bumped[50] -= 0.8e-3
+    assert measure.line_deviation(time, bumped) < -0.35e-3
+    with pytest.raises(measure.MeasureError):
+        measure.line_deviation(time[:2], line[:2])
+    with pytest.raises(measure.MeasureError):
+        measure.line_deviation(time, line[:-1] + [math.nan])

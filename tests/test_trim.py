@@ -63,3 +63,65 @@ def test_corner_needs_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(trim.TrimError):
         trim.Corner("/nonexistent")
+
+
+def test_corner_needs_the_kit(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(trim.TrimError, match="PDK_ROOT"):
+        trim.Corner("/nonexistent")
+
+
+def test_sweep_pairs_need_both_columns():
+    assert trim.sweep_pairs({"v-sweep": [1.0, 2.0], "v(col)": [0.1, 0.9]}) == [(1.0, 0.1), (2.0, 0.9)]
+    for table in ({"v(col)": [0.1, 0.9], "vg-sweep": [1.0, 2.0]}, {"v-sweep": [1.0, 2.0]}):
+        with pytest.raises(trim.TrimError):
+            trim.sweep_pairs(table)
+
+
+class ModelCorner:
+    """A column whose codes follow the ramp slope, with its own gain at x1 and x16."""
+
+    def __init__(self, slope_at_32=1.10, gain_x1=1.0, gain_x16=16 * 0.985, reset_count=17):
+        self.slope_at_32 = slope_at_32
+        self.gains = {0: gain_x1, 2: gain_x16}
+        self.reset_count = reset_count
+        self.runs = []
+
+    def follower_sweep(self):
+        # follower of gain 0.8 with 0.9 V of offset
+        return [(g / 100, 0.8 * (g / 100 - 0.9)) for g in range(60, 241)]
+
+    def convert(self, name, gain_sel, trim_code, steps):
+        self.runs.append((name, gain_sel, trim_code))
+        slope = self.slope_at_32 * (trim.FIXED_UNITS + trim_code) / (trim.FIXED_UNITS + 32)
+        codes = []
+        for step in steps:
+            column = 0.8 * step
+            codes.append(round(self.reset_count + column * self.gains[gain_sel] * 256 / slope) - self.reset_count)
+        return codes
+
+
+def test_trim_known_answers():
+    corner = ModelCorner()
+    figures = trim.trim(corner)
+    # span at code 32 is 204.8 / 1.10; the code that restores it is 21
+    assert figures["code"] == 21
+    assert figures["gain_error_x1_pct"] == pytest.approx(0.0, abs=0.6)
+    assert figures["gain_error_x16_pct"] == pytest.approx(-1.5, abs=0.6)
+    assert figures["inl_lsb"] == pytest.approx(0.0, abs=1.0)
+    assert [run[1] for run in corner.runs] == [0, 0, 2]
+
+
+def test_trim_x16_error_comes_from_the_x16_pair():
+    low = trim.trim(ModelCorner(gain_x16=16 * 0.97))
+    high = trim.trim(ModelCorner(gain_x16=16 * 1.02))
+    assert low["gain_error_x16_pct"] == pytest.approx(-3.0, abs=0.6)
+    assert high["gain_error_x16_pct"] == pytest.approx(2.0, abs=0.6)
+
+
+def test_trim_slow_ramp_raises_the_code():
+    assert trim.trim(ModelCorner(slope_at_32=1.0))["code"] == 32
+    assert trim.trim(ModelCorner(slope_at_32=0.97))["code"] > 32
