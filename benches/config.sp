@@ -1,9 +1,8 @@
-* One frame's configuration and start, at vddd levels
+* One frame's configuration, at vddd levels
 *
-* The deck sets .param m_sel gain_sel trim_code use_test and t_start.
+* The deck sets .param m_sel gain_sel trim_code and use_test, and drives start_a.
 
 Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})
-Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
 * the configuration loads once the bench clock runs
 Vload load_a 0 PWL(0 0 400n 0 400.2n {vddd} 420n {vddd} 420.2n 0)
 Vm1 m1_a 0 {vddd*floor(m_sel/2)}

@@ -1,9 +1,13 @@
-Dark conversion at M = 1 and x1: offset from crossing times, counted code, reset crossing
+Dark conversion at M = 1 and x1: offset from crossing times and the reset crossing
 .include circuits/kumsel.sp
 
+* The row is the first after power-on. The transient stops once the signal
+* ramp's crossing is in (a dark signal crosses near the reset count), so the
+* counted code is not read here; the power bench reads whole rows.
 .param m_sel=0 gain_sel=0 trim_code=32 use_test=0 t_start=2.6u
 .include benches/rig.sp
 .include benches/config.sp
+Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
 
 * 100 MHz bench clock once the supplies are up, power-down low
 Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
@@ -19,11 +23,12 @@ Rvt vtest_src vtest 1k
 .control
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
-option method=gear xtrtol=7
-save v(run_d) v(comp) v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-tran 1n 8.6u
+option method=gear xtrtol=7 klu
+save v(run_d) v(comp)
+* the signal ramp starts 368 cycles after the start; 45 counts of it are kept
+tran 1n 6.73u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata conv.dat v(run_d) v(comp) v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+wrdata conv.dat v(run_d) v(comp)
 .endc
 .end

@@ -1,13 +1,16 @@
-Active power over an M = 4 frame and power-down current, both supplies
+Dark M = 4 row at x16, its power, then power-down current
 .include circuits/kumsel.sp
 
-* Conversion of an M = 4 frame at x16 on the dark pixel, then power-down with
-* the bench clock still running. The logic runs in d_cosim and draws nothing
-* here; its own share is not in these figures.
+* The first row after power-on, at x16 and M = 4 on the dark pixel, then
+* power-down with the bench clock still running. The row gives the reset
+* crossing at x16 and the dark code. The logic runs in d_cosim and draws
+* nothing here, so the power figures hold the analog, the kit buffers, the
+* level shifters and the clock gate only, under names of their own.
 .param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_start=2.6u
-.param t_frame={t_start + 1646*10n + 100n} t_pd={t_frame + 0.3u}
+.param t_frame={t_start + 1697*10n + 100n} t_pd={t_frame + 0.3u}
 .include benches/rig.sp
 .include benches/config.sp
+Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
 
 Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
 Vpd pd_src 0 PWL(0 0 {t_pd} 0 {t_pd+0.2n} {vddd})
@@ -18,23 +21,28 @@ Rvt vtest_src vtest 1k
 .control
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
-option method=gear xtrtol=7
-save i(vdda) i(vddd) v(vdda) v(vddd) v(done)
-tran 1n 23.2u
+option method=gear xtrtol=7 klu
+save i(vdda) i(vddd) v(vdda) v(vddd) v(run_d) v(comp) v(done) v(clip)
++ v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+* the frame ends near 19.7 us, power-down comes 0.3 us later
+tran 1n 23.5u 0 10n
 let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
 meas tran frame_end when v(done)=0.6 rise=1
 meas tran p_active avg power from=2.6u to=frame_end
 meas tran ia avg i(vdda) from=2.6u to=frame_end
 meas tran id avg i(vddd) from=2.6u to=frame_end
-meas tran ia_pd avg i(vdda) from=22.2u to=23.2u
-meas tran id_pd avg i(vddd) from=22.2u to=23.2u
-let active_mw = p_active*1e3
-let vdda_ua = -ia*1e6
-let vddd_ua = -id*1e6
-let pd_ua = -(ia_pd + id_pd)*1e6
-echo "active_mw = $&active_mw"
-echo "vdda_ua = $&vdda_ua"
-echo "vddd_ua = $&vddd_ua"
-echo "pd_ua = $&pd_ua"
+meas tran ia_pd avg i(vdda) from=22.5u to=23.5u
+meas tran id_pd avg i(vddd) from=22.5u to=23.5u
+let analog_active_mw = p_active*1e3
+let analog_vdda_ua = -ia*1e6
+let analog_vddd_ua = -id*1e6
+let analog_pd_ua = -(ia_pd + id_pd)*1e6
+echo "analog_active_mw = $&analog_active_mw"
+echo "analog_vdda_ua = $&analog_vdda_ua"
+echo "analog_vddd_ua = $&analog_vddd_ua"
+echo "analog_pd_ua = $&analog_pd_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata power.dat v(run_d) v(comp) v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

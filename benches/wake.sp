@@ -1,31 +1,46 @@
-Wake from power-down at x1: amplifier output settling after pd falls
+Wake from power-down: settling, then the first row after wake against a settled row
 .include circuits/kumsel.sp
 
-* The macro powers on, goes into power-down at t_sleep with the bench clock
-* running, and wakes at t_wake. In power-down the logic holds amp_rst high and
-* the clock gate stops its clock. No row is started.
-.param m_sel=0 gain_sel=0 trim_code=32 use_test=0 t_start=1 t_sleep=1u t_wake=2.5u
+* The macro powers on and settles, sleeps from t_sleep with the bench clock
+* running, and wakes at t_wake. Start is held high from just after the wake,
+* so the logic takes the first row as soon as its wake counter has run. A
+* second row at the same test pixel level follows once the first has ended.
+.param m_sel=0 gain_sel=0 trim_code=32 use_test=1 t_sleep=3.5u t_wake=5u
+.param v_reset=2.2 v_step=0.6
 .include benches/rig.sp
 .include benches/config.sp
 
 Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
 Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+0.2n} {vddd} {t_wake} {vddd} {t_wake+0.2n} 0)
+Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} {vddd} {t_wake+2.0502u} 0
++ {t_wake+8.6u} 0 {t_wake+8.6002u} {vddd} {t_wake+8.62u} {vddd} {t_wake+8.6202u} 0)
 Iph fd_in 0 0
-Vvt vtest_src 0 0
+
+* test pixel: steps down at the row's second tx pulse (the transfer) and
+* returns when rs_test falls, whenever the row started
+Arow [tx_d rs_test_d] [dtx drs] row_in
+.model row_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
+Aidle drs drs_n row_not
+.model row_not d_inverter
+Ahigh dhigh row_high
+.model row_high d_pullup
+Afirst dhigh dtx NULL drs_n dfirst dfirst_n row_ff
+Asecond dfirst dtx NULL drs_n dsecond dsecond_n row_ff
+.model row_ff d_dff
+Astep [dsecond] [step] row_out
+.model row_out dac_bridge out_low=0 out_high=1 t_rise=20n t_fall=20n
+Bvt vtest_src 0 V = {v_reset} - {v_step}*v(step)
 Rvt vtest_src vtest 1k
 
 .control
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
-option method=gear xtrtol=7
-save v(xk.aout) v(pd)
-tran 1n 12.7u
-meas tran pd_fall when v(pd)=0.6 fall=1
-meas tran final find v(xk.aout) at=12.5u
-let err = abs(v(xk.aout) - final)
-meas tran last_out when err=1.95m cross=last
-let time_us = (last_out - pd_fall)*1e6
-echo "time_us = $&time_us"
-echo "aout_final_v = $&final"
+option method=gear xtrtol=7 klu
+save v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vdac)
+* the second row ends near 20.1 us
+tran 1n 20.3u 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vdac)
 .endc
 .end

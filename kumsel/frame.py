@@ -8,7 +8,7 @@ FULL_SCALE_LSB = 1.0 / 256   # volts a count on the ramp at M = 1
 EDGE_COUNTS = 4              # ramp counts left out at each end of a line fit
 
 
-def row_crossings(table, m, start=0.0, cut=False):
+def row_crossings(table, m, supply, start=0.0, cut=False):
     """Crossing counts and CDS offset of the first row that starts after `start`.
 
     A row's ramps are its pre-run, which sets the auto-zero level and converts
@@ -18,7 +18,7 @@ def row_crossings(table, m, start=0.0, cut=False):
     for name in ("time", "v(run_d)", "v(comp)"):
         if name not in table:
             raise measure.MeasureError(f"the waveform has no column {name}")
-    level = 0.5 * supply_from_env()
+    level = 0.5 * supply
     first = max(0, next((i for i, t in enumerate(table["time"]) if t >= start), len(table["time"])) - 1)
     window = {name: table[name][first:] for name in ("time", "v(run_d)", "v(comp)")}
     counts = measure.ramp_counts(window["time"], window["v(run_d)"], window["v(comp)"], level, cut=cut)
@@ -33,9 +33,8 @@ def row_crossings(table, m, start=0.0, cut=False):
     }
 
 
-def ramp_deviation_lsb(table, node, start):
+def ramp_deviation_lsb(table, node, supply, start):
     """Worst deviation of `node` from its line over the first signal-length ramp after `start`, in LSB."""
-    supply = supply_from_env()
     time = table["time"]
     if node not in table:
         raise measure.MeasureError(f"the waveform has no column {node}")

@@ -149,6 +149,7 @@ RAMP_DECK = """Ramp reference loop, switched capacitor averaged
 Vdd vdda 0 {{vdd}}
 Ib vdda ibias 5u
 Vpd pd 0 0
+Vsettle settle 0 0
 Vsck sck 0 0
 Vt5 trim5 0 {{vdd}}
 Vt4 trim4 0 0
@@ -160,12 +161,21 @@ Vrun run 0 {{vdd}}
 Vhold hold 0 0
 Vrst rst 0 0
 Vramp ramp 0 0.65
-X1 vdda 0 pd sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
+X1 vdda 0 pd settle sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
 Lbreak vsc vfb 1G
 Cbreak vfb inj 1
 Vinj inj 0 dc 0 ac 1
+
+* The loop is closed at DC through Lbreak. Without a starting point and a path
+* to ground on every node the operating point failed at 3.0 V, and the AC run
+* then went on from a transient guess with vfb at 0 V.
+.nodeset v(vsc)={{0.45*vdd}} v(vfb)={{0.45*vdd}} v(x1.vref)={{0.45*vdd}} v(x1.vg)={{vdd-0.7}} v(x1.vgd)={{vdd-0.7}}
+.option rshunt=1e12
 .control
 set num_threads=1
+op
+let op_error = abs(v(vfb) - v(x1.vref))
+echo "op_error = $&op_error"
 ac dec 40 10 1G
 let t = -v(vsc)/v(vfb)
 let tdb = db(t)
@@ -177,6 +187,13 @@ echo "pm_ramp = $&pm"
 .endc
 .end
 """
+
+
+def closed_loop(op_error, limit=0.01):
+    """Fail unless the ramp reference's operating point holds vfb at Vref."""
+    if not op_error <= limit:
+        raise LoopError(f"ramp reference operating point is not closed-loop: vfb is {op_error:.4g} V from Vref")
+    return op_error
 
 
 def worst_margin(*margins):
@@ -255,7 +272,8 @@ def main():
         amp = run(folder, "loop_amp", AMP_DECK.format(**paths),
                   ["pm_x1", "pm_x4", "pm_x16", "a0_x1"])
         az = run(folder, "loop_az", AZ_DECK.format(stages=az_stages(), **paths), ["pm_az1", "pm_az2"])
-        ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["pm_ramp"])
+        ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["op_error", "pm_ramp"])
+        closed_loop(ramp["op_error"])
     except (OSError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

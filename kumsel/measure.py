@@ -141,3 +141,39 @@ def line_deviation(time, value):
     slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(time, value)) / spread
     residuals = [v - mean_v - slope * (t - mean_t) for t, v in zip(time, value)]
     return max(residuals, key=abs)
+
+
+def settle_time(time, value, start, end, window):
+    """Time from `start` until `value` stays within `window` of its value at `end`.
+
+    Zero when it never leaves the window after `start`; an error when the
+    waveform does not reach `end`.
+    """
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value must be equal lists of two points or more")
+    if not window > 0:
+        raise MeasureError(f"settling window {window} is not positive")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the waveform from {time[0]:.4g} to {time[-1]:.4g} s does not hold {start:.4g} to {end:.4g} s")
+    final = interpolate_at(time, value, end)
+    last = start
+    for i in range(1, len(time)):
+        if time[i] <= start or time[i - 1] >= end:
+            continue
+        before, after = abs(value[i - 1] - final) - window, abs(value[i] - final) - window
+        if after > 0 or before > 0:
+            if before > 0 >= after:
+                share = before / (before - after)
+                last = max(last, time[i - 1] + share * (time[i] - time[i - 1]))
+            else:
+                last = max(last, time[i])
+    return min(last, end) - start
+
+
+def interpolate_at(time, value, at):
+    for i in range(1, len(time)):
+        if time[i - 1] <= at <= time[i]:
+            if time[i] == time[i - 1]:
+                return value[i]
+            return value[i - 1] + (value[i] - value[i - 1]) * (at - time[i - 1]) / (time[i] - time[i - 1])
+    raise MeasureError(f"{at:.4g} s lies outside the waveform")

@@ -22,7 +22,7 @@ LEVELS = {"10": 0.10, "50": 0.50, "90": 0.90}
 GAIN_X16 = 16
 
 T_FIRST = 2.6e-6        # first start, after the wake counter
-FRAME = 6.1e-6          # one M = 1 row, 590 cycles, and a little idle
+FRAME = 6.6e-6          # one M = 1 row, 641 cycles, and a little idle
 V_RESET = 2.2           # test pixel gate during the reset samples
 STEP_DELAY = 137 + 80   # cycles from the row start to the transfer phase at M = 1
 
@@ -165,9 +165,9 @@ class Corner:
             "Vvt vtest_src 0 PWL(" + " ".join(vtest) + ")",
             "Rvt vtest_src vtest 1k",
             ".control", "set num_threads=1",
-            "option method=gear xtrtol=7",
+            "option method=gear xtrtol=7 klu",
             f"save {columns}",
-            f"tran 1n {stop:.6g}",
+            f"tran 1n {stop:.6g} 0 10n",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data} {columns}", ".endc"]
         self.run(name, lines)

@@ -138,34 +138,31 @@ def row_table(crossings, length=(12, 64, 64, 256, 256)):
     return {"time": time, "v(run_d)": [1.2 * v for v in run], "v(comp)": [1.2 * v for v in comp]}
 
 
-def test_row_crossings_skip_pre_run_and_keep_halves(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+def test_row_crossings_skip_pre_run_and_keep_halves():
     table = row_table([5.0, 12.2, 12.6, 40.4, 41.0])
-    row = frame.row_crossings(table, 2)
+    row = frame.row_crossings(table, 2, 1.2)
     assert row["pre_run"] == pytest.approx(5.0)
     assert row["reset"] == [pytest.approx(12.2), pytest.approx(12.6)]
     assert row["signal"] == [pytest.approx(40.4), pytest.approx(41.0)]
     assert row["offset_lsb"] == pytest.approx(28.3)
 
 
-def test_row_crossings_from_a_later_start_and_cut_end(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+def test_row_crossings_from_a_later_start_and_cut_end():
     table = row_table([5.0, 12.0, 30.0, 6.0, 13.0, 31.5], length=(12, 64, 256, 12, 64, 256))
-    later = frame.row_crossings(table, 1, start=9000 * NS - 50 * NS)
+    later = frame.row_crossings(table, 1, 1.2, start=9000 * NS - 50 * NS)
     assert later["offset_lsb"] == pytest.approx(18.5)
     end = next(i for i, t in enumerate(table["time"]) if t > 15100 * NS + 40 * 10 * NS)
     cut = {name: values[:end] for name, values in table.items()}
-    assert frame.row_crossings(cut, 1, start=8950 * NS, cut=True)["offset_lsb"] == pytest.approx(18.5)
+    assert frame.row_crossings(cut, 1, 1.2, start=8950 * NS, cut=True)["offset_lsb"] == pytest.approx(18.5)
     with pytest.raises(measure.MeasureError):
-        frame.row_crossings(cut, 1, start=8950 * NS)
+        frame.row_crossings(cut, 1, 1.2, start=8950 * NS)
 
 
-def test_row_crossings_needs_every_column_and_ramp(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+def test_row_crossings_needs_every_column_and_ramp():
     with pytest.raises(measure.MeasureError):
-        frame.row_crossings({"time": [0, 1], "v(run_d)": [0, 0]}, 1)
+        frame.row_crossings({"time": [0, 1], "v(run_d)": [0, 0]}, 1, 1.2)
     with pytest.raises(measure.MeasureError, match="expected 5"):
-        frame.row_crossings(row_table([5.0, 12.2, 40.4]), 2)
+        frame.row_crossings(row_table([5.0, 12.2, 40.4]), 2, 1.2)
 
 
 def test_line_deviation_known_answer_and_sign():
@@ -181,3 +178,35 @@ def test_line_deviation_known_answer_and_sign():
         measure.line_deviation(time[:2], line[:2])
     with pytest.raises(measure.MeasureError):
         measure.line_deviation(time, line[:-1] + [math.nan])
+
+
+def test_settle_time_of_an_exponential():
+    tau = 100 * NS
+    time = [k * 1 * NS for k in range(3001)]
+    value = [1.0 - math.exp(-t / tau) if t > 0 else 0.0 for t in time]
+    # within 1 mV of the final value after tau ln(1000)
+    settle = measure.settle_time(time, value, 0.0, 2999 * NS, 1e-3)
+    assert settle == pytest.approx(tau * math.log(1000), rel=0.01)
+    # from a later start the settling time is shorter by that much
+    later = measure.settle_time(time, value, 200 * NS, 2999 * NS, 1e-3)
+    assert later == pytest.approx(tau * math.log(1000) - 200 * NS, rel=0.02)
+    falling = [1.0 - v for v in value]
+    assert measure.settle_time(time, falling, 0.0, 2999 * NS, 1e-3) == pytest.approx(settle, rel=1e-6)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = [k * NS for k in range(1001)]
+    value = [0.0] * 1001
+    value[700] = 5e-3
+    assert measure.settle_time(time, value, 0.0, 999 * NS, 1e-3) == pytest.approx(700.8 * NS, abs=0.5 * NS)
+    assert measure.settle_time(time, value, 0.0, 650 * NS, 1e-3) == pytest.approx(0.0)
+
+
+def test_settle_time_refuses_bad_input():
+    time = [0.0, 1.0, 2.0]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [0.0, 0.0, 0.0], 0.0, 3.0, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [0.0, 0.0], 0.0, 1.0, 1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, [0.0, 0.0, 0.0], 0.0, 1.0, 0.0)

@@ -1,0 +1,40 @@
+"""Figures of the wake bench: settling after pd falls, and the first row against a settled one."""
+
+from kumsel import frame, measure
+
+AOUT_WINDOW = 1.95e-3    # 0.5 LSB at x1
+# DAC gate line against DAC current: 0.2 % of the current over the largest
+# gm/Id of the DAC devices at the sign-off corners
+DAC_WINDOW = 0.002 / 10.0
+SECOND_ROW = 8.6e-6      # after the wake, where the bench starts the settled row
+
+
+def figures(table, supply):
+    for name in ("time", "v(pd)", "v(amp_rst_nd)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vdac)"):
+        if name not in table:
+            raise measure.MeasureError(f"the waveform has no column {name}")
+    time = table["time"]
+    level = 0.5 * supply
+    falls = measure.crossings(time, table["v(pd)"], level, rising=False)
+    if len(falls) != 1:
+        raise measure.MeasureError(f"expected one fall of pd, found {len(falls)}")
+    wake_at = falls[0]
+    releases = [t for t in measure.crossings(time, table["v(amp_rst_nd)"], level) if t > wake_at]
+    ramps = [t for t in measure.crossings(time, table["v(run_d)"], level) if t > wake_at]
+    if not releases or not ramps:
+        raise measure.MeasureError("no row after the wake")
+
+    aout = measure.settle_time(time, table["v(xk.aout)"], wake_at, releases[0], AOUT_WINDOW)
+    dac = measure.settle_time(time, table["v(xk.xramp.vdac)"], wake_at, ramps[0], DAC_WINDOW)
+    first = frame.row_crossings(table, 1, supply, start=wake_at)
+    settled = frame.row_crossings(table, 1, supply, start=wake_at + SECOND_ROW)
+    return {
+        "time_us": max(aout, dac) * 1e6,
+        "aout_settle_us": aout * 1e6,
+        "dac_settle_us": dac * 1e6,
+        "row_start_us": (ramps[0] - wake_at) * 1e6,
+        "first_row_lsb": first["offset_lsb"],
+        "settled_row_lsb": settled["offset_lsb"],
+        "first_row_error_lsb": first["offset_lsb"] - settled["offset_lsb"],
+        "ramp_deviation_lsb": frame.ramp_deviation_lsb(table, "v(xk.ramp)", supply, wake_at + SECOND_ROW),
+    }
