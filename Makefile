@@ -5,7 +5,7 @@ BUILD  := build
 RTL    := rtl/kumsel_ctrl.sv rtl/kumsel_ctrl_cosim.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl synth test signoff check frame clean
+.PHONY: all rtl synth test signoff check frame crossings clean
 
 all: rtl synth
 
@@ -43,3 +43,7 @@ frame: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# each block's shortest bench at the crossings, once, outside CI
+crossings:
+	$(PYTHON) -m kumsel.crossings --jobs 4

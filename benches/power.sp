@@ -1,19 +1,20 @@
 Dark M = 4 row at x16, its power, then power-down current
 .include circuits/kumsel.sp
 
-* The first row after power-on, at x16 and M = 4 on the dark pixel, then
-* power-down with the bench clock still running. The row gives the reset
-* crossing at x16 and the dark code. The logic runs in d_cosim and draws
+* The macro powers on, settles and sleeps; the first row after the wake is at
+* x16 and M = 4 on the dark pixel, and power-down follows with the bench clock
+* still running. The row gives the reset crossing at x16 and the dark code. The logic runs in d_cosim and draws
 * nothing here, so the power figures hold the analog, the kit buffers, the
 * level shifters and the clock gate only, under names of their own.
-.param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_start=2.6u
-.param t_frame={t_start + 1697*10n + 100n} t_pd={t_frame + 0.3u}
+.param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_sleep=3u t_wake=4.5u t_pd=23.6u
 .include benches/rig.sp
 .include benches/config.sp
-Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
+* start held from the wake until the logic is ready to take it
+Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} {vddd} {t_wake+2.0502u} 0)
 
 Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
-Vpd pd_src 0 PWL(0 0 {t_pd} 0 {t_pd+0.2n} {vddd})
+Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+0.2n} {vddd} {t_wake} {vddd} {t_wake+0.2n} 0
++ {t_pd} 0 {t_pd+0.2n} {vddd})
 Iph fd_in 0 0
 Vvt vtest_src 0 0
 Rvt vtest_src vtest 1k
@@ -22,17 +23,18 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
-save i(vdda) i(vddd) v(vdda) v(vddd) v(run_d) v(comp) v(done) v(clip)
+save i(vdda) i(vddd) v(vdda) v(vddd) v(rs_d) v(run_d) v(comp) v(done) v(clip)
 + v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-* the frame ends near 19.7 us, power-down comes 0.3 us later
-tran 1n 23.5u 0 10n
+* the row runs from about 6.3 to 23.3 us, power-down comes at 23.6 us
+tran 1n 27u 0 10n
 let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
+meas tran row_start when v(rs_d)=0.6 rise=1
 meas tran frame_end when v(done)=0.6 rise=1
-meas tran p_active avg power from=2.6u to=frame_end
-meas tran ia avg i(vdda) from=2.6u to=frame_end
-meas tran id avg i(vddd) from=2.6u to=frame_end
-meas tran ia_pd avg i(vdda) from=22.5u to=23.5u
-meas tran id_pd avg i(vddd) from=22.5u to=23.5u
+meas tran p_active avg power from=row_start to=frame_end
+meas tran ia avg i(vdda) from=row_start to=frame_end
+meas tran id avg i(vddd) from=row_start to=frame_end
+meas tran ia_pd avg i(vdda) from=26u to=27u
+meas tran id_pd avg i(vddd) from=26u to=27u
 let analog_active_mw = p_active*1e3
 let analog_vdda_ua = -ia*1e6
 let analog_vddd_ua = -id*1e6

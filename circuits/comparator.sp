@@ -11,31 +11,37 @@ XMpdp pdb pd vdda vdda sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2
 * bias
 XMbias ibias ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMboff ibias pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbn ptail ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbp ptail ptail vdda vdda sg13_hv_pmos w=8u l=2u ng=2 as=1.52p ad=1.36p ps=12.8u pd=6.68u
+XMbpoff ptail pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * input capacitors
 XCramp ramp ramp_in cap_cmim w=7.75u l=7.75u
 XCaout aout aout_in cap_cmim w=7.75u l=7.75u
 
 * first stage
-XMtail tail ibias vss vss sg13_hv_nmos w=6u l=2u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XMinr mirror ramp_in tail vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMina out1 aout_in tail vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* Loads run at a large Vsg (about 1.4 V) to keep the stored input level low.
-* The ramp side then climbs about 1.1 V and stays below vdda.
-XMldr mirror mirror vdda vdda sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMlda out1 mirror vdda vdda sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* band limit for noise, at the cost of about 25 ns of delay
-XCband out1 vss cap_cmim w=6.3u l=6.3u
+* A PMOS pair gains Vsd as both inputs climb with the ramp, where an NMOS pair
+* auto-zeroed at its own drain level ran into triode near full scale.
+XMtail tail ptail vdda vdda sg13_hv_pmos w=32u l=2u ng=8 as=5.76p ad=5.44p ps=46.7u pd=37.4u ; 20 uA, wide so that 0.3 V of Vsd at the top of the ramp (slow) keeps it saturated
+XMinr mirror ramp_in tail tail sg13_hv_pmos w=16u l=0.5u ng=2 as=3.04p ad=2.72p ps=24.68u pd=16.68u ; own well on the tail, no body effect
+XMina out1 aout_in tail tail sg13_hv_pmos w=16u l=0.5u ng=2 as=3.04p ad=2.72p ps=24.68u pd=16.68u ; short for a small gate load on the input capacitor
+XMldr mirror mirror vss vss sg13_hv_nmos w=12u l=2u ng=2 as=2.28p ad=2.04p ps=16.68u pd=12.68u ; moderate inversion keeps the auto-zero level near 0.8 V
+XMlda out1 mirror vss vss sg13_hv_nmos w=12u l=2u ng=2 as=2.28p ad=2.04p ps=16.68u pd=12.68u
+* The resistor, not the output resistance of the devices, sets the gain
+* (gm R / 2, 10 to 18) and the pole, so the delay stays the same over the ramp.
+XRgain out1 mirror vss rhigh w=0.5u l=240u ; about 780 kohm
+XCband out1 vss cap_cmim w=12u l=12u ; band limit for noise, 40 to 60 ns of delay
 
 * first-stage auto-zero
-XMszr ramp_in azb mirror vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsza aout_in azb out1 vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMszr ramp_in az mirror vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsza aout_in az out1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * second stage
 XCcouple out1 gate2 cap_cmim w=4.5u l=4.5u
 XMcs out2 gate2 vddd vddd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMsrc out2 ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMsz2 gate2 az out2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsz2 gate2 az out2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsd2 gate2 azb gate2 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half-size dummy, the release step on gate2 was 6 to 8 mV of input offset
 XMgoff gate2 pdb vddd vddd sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Both stage-two nodes go to vddd in power-down, so a high az cannot set
 * the two pulls against each other through the switch.
