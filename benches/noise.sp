@@ -10,9 +10,9 @@ Column noise at x16 and M = 1 from .noise, referred to the column and to electro
 * copy of its auto-zero or reset level, which is open above 1 Hz and adds no noise.
 *
 * Reset-to-signal crossing spacing at M = 1 for the CDS weighting: the signal
-* ramp starts 64 + 16 + 1 + 150 = 231 cycles after the reset ramp, and both
-* crossings sit about 12 counts in, so T = 231 x 10 ns.
-.param cds_spacing=2.31u
+* ramp starts 64 + 16 + 1 + 151 = 232 cycles after the reset ramp, and both
+* crossings sit about 12 counts in, so T = 232 x 10 ns.
+.param cds_spacing=2.32u
 .csparam cds_spacing={cds_spacing}
 
 Vdd vdda 0 {vdd}
@@ -66,7 +66,7 @@ echo "midband_gain = $&midband"
 set midgain = "$&midband"
 set cguv = "$&cg_uv"
 set sfgain = "$&follower"
-noise v(aout) Ifd dec 2000 10k 50meg
+noise v(aout) Ifd dec 20 10k 50meg
 setplot noise2
 let out_uv = onoise_total*1e6
 let input_uvrms = onoise_total/$midgain*1e6
@@ -76,8 +76,10 @@ echo "input_uvrms = $&input_uvrms"
 echo "input_electrons = $&input_electrons"
 
 * CDS weighting |2 sin(pi f T)|^2 on the same spectrum
-* The weight repeats every 433 kHz, hence the dense frequency grid.
-setplot noise1
+* The weight repeats every 433 kHz, so this run needs a dense grid. On such a
+* grid ngspice's own total comes out NaN, hence the separate run above.
+noise v(aout) Ifd dec 2000 10k 50meg
+setplot noise3
 let weight = (2*sin(pi*frequency*cds_spacing))^2
 let cds_power = integ(onoise_spectrum^2*weight)
 let cds_uvrms = sqrt(cds_power[length(cds_power)-1])/$midgain*1e6

@@ -2,6 +2,6 @@
 .subckt test_pixel vdda vss col rs vtest
 
 * same follower and select as the pixel, so the levels match
-XMsf vdda vtest sf vss sg13_hv_nmos w=0.8u l=0.6u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMsel sf rs col vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsf vdda vtest sf vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMsel sf rs col vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends test_pixel
