@@ -40,7 +40,8 @@ Vvt vtest_src 0 PWL(0 0 200n {v_reset}
 Rvt vtest_src vtest 1k
 
 * pixel idle, photodiode dark
-Iph fd_in 0 0
+.include benches/photodiode.sp
+Xpd fd_in tx_d dark 0 photodiode
 
 .control
 set num_threads=1

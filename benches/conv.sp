@@ -13,8 +13,9 @@ Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} 
 Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
 Vpd pd_src 0 0
 
-* dark photodiode: no charge, so only the transfer gate's own junction loads fd_in
-Iph fd_in 0 0
+* dark photodiode
+.include benches/photodiode.sp
+Xpd fd_in tx_d dark 0 photodiode
 
 * test pixel parked below its threshold
 Vvt vtest_src 0 0

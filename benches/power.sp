@@ -15,7 +15,9 @@ Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} 
 Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
 Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+0.2n} {vddd} {t_wake} {vddd} {t_wake+0.2n} 0
 + {t_pd} 0 {t_pd+0.2n} {vddd})
-Iph fd_in 0 0
+* dark photodiode
+.include benches/photodiode.sp
+Xpd fd_in tx_d dark 0 photodiode
 Vvt vtest_src 0 0
 Rvt vtest_src vtest 1k
 

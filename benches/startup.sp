@@ -24,11 +24,19 @@ save i(Vamp)
 tran 2n 12u
 let iamp = i(Vamp)
 let ifinal = iamp[length(iamp)-1]
-let err = abs(iamp/ifinal - 1)
-meas tran tlast when err=0.01 cross=last
-let time_us = tlast*1e6
 let ibias_ua = ifinal*1e6
-echo "time_us = $&time_us"
 echo "ibias_ua = $&ibias_ua"
+
+* Settling is judged against the final current, so a bias stuck at zero would
+* pass. The time is printed only when the final current is within 20 % of 5 uA.
+let in_band = abs(ibias_ua - 5) le 1
+if in_band
+  let err = abs(iamp/ifinal - 1)
+  meas tran tlast when err=0.01 cross=last
+  let time_us = tlast*1e6
+  echo "time_us = $&time_us"
+else
+  echo "startup: final bias current $&ibias_ua uA is off its 5 uA design value, no time_us"
+end
 .endc
 .end

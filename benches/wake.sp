@@ -14,7 +14,9 @@ Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
 Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+0.2n} {vddd} {t_wake} {vddd} {t_wake+0.2n} 0)
 Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} {vddd} {t_wake+2.0502u} 0
 + {t_wake+8.6u} 0 {t_wake+8.6002u} {vddd} {t_wake+8.62u} {vddd} {t_wake+8.6202u} 0)
-Iph fd_in 0 0
+* dark photodiode
+.include benches/photodiode.sp
+Xpd fd_in tx_d dark 0 photodiode
 
 * test pixel: steps down at the row's second tx pulse (the transfer) and
 * returns when rs_test falls, whenever the row started
@@ -36,11 +38,11 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
-save v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vdac)
+save v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
 * the second row ends near 20.1 us
 tran 1n 20.3u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vdac)
+wrdata wake.dat v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
 .endc
 .end

@@ -2,7 +2,11 @@ Kumsel design review
 ====================
 
 The plan was reviewed twice before design work: once in full (cases R1 to R8
-below) and once more on the logic's power-down (case P1). Each row gives the
+below) and once more on the logic's power-down (case P1). After the first
+whole-column landing, runs of the block benches at the corners and outside them
+found the cases W1 to W16, and the architecture changes made for them were
+reviewed once more by a reviewer who had only the specification and the
+changed plan (cases D1 to D9). Each row gives the
 failing case as it was worked, how bad it was, what the design does about it,
 and the test or run that covers it. A run named here is a ``signoff sim`` or
 ``signoff run`` of ``signoff/kumsel.toml`` on the schematic unless it says
@@ -108,3 +112,252 @@ item is in ``signoff/pending``.
      - ``tests/logic/pd_midframe_tb.sv`` (pytest): pd during the signal ramp,
        an early start refused, and a fresh code on the next frame. The wake
        bench takes amp_rst from the logic, not from the bench.
+
+Review of the first landing
+---------------------------
+
+Each case below was shown by a run of the landed design (schematic). The fix
+is the design's answer; the last column names the row, test or run that fails
+if the fault comes back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The ramp DAC current was 29 % high 1 us and 18 % high 2 us after pd
+       fell, and took 2.7 us (tt) and 4.1 us (slow) to come within 0.5 %, so
+       the first row after a wake converted with the wrong slope.
+     - serious
+     - The bias and ramp reference keep their state across power-down (branch
+       switches instead of gate clamps), the DAC gates sit behind a filter
+       whose switch opens while settle is high, so the DAC runs on its held
+       gate while the reference loop recovers.
+     - Project row first_row_error (wake, every corner); wake.dac_settle_us.
+   * - W2
+     - The wake bench watched only aout, and the wake counter was set to the
+       limit itself (ready 2.02 us after pd fell).
+     - serious
+     - ``wake.time_us`` is the later of the amplifier output within 1.95 mV
+       and the DAC gate within the voltage that moves its current by 0.2 %,
+       each held until the first row samples it. The wake bench then converts
+       a mid-scale level as the first row the logic takes and a settled row.
+       WakeCycles is set from the measured worst case with margin.
+     - Row wake and project row first_row_error (wake, every corner);
+       ``tests/test_wake.py``; ``tests/logic/sequence_tb.sv`` holds ready low
+       for 150 cycles and high by 200.
+   * - W3
+     - The switched-capacitor step reached the DAC gate: 0.65 LSB of ramp
+       ripple with an 8-count period, and the dark offset moved by up to
+       0.4 LSB with the row's start against sck.
+     - minor
+     - An RC filter outside the reference loop feeds the DAC gates, and the
+       sck divider restarts with each row; the transfer phase is 151 cycles so
+       that reset and signal ramps start on the same sck phase.
+     - Project row ramp_deviation (wake, every corner);
+       ``tests/logic/sequence_tb.sv`` checks the sck phase of every
+       conversion ramp.
+   * - W4
+     - The beta multiplier's noise reached every column of a row through the
+       column load's gate: 98 of 147.7 uVrms at x16. The noise bench held the
+       comparator in auto-zero.
+     - serious
+     - The column load's gate is fed through 7.4 Mohm of rhigh into 3 pF
+       (6.5 kHz), bypassed while settle is high. The noise bench holds the
+       comparator converting and prints a CDS-weighted estimate.
+     - Row noise_x16 and project row noise_cds (noise, tt).
+   * - W5
+     - At slow the column had 0.54 V of linear swing; real-pixel codes for
+       10/50/90 % of 1.0 V were 25/118/200.
+     - serious
+     - Low-headroom self-cascode load (knee 0.17 to 0.22 V) and a 4/0.45 um
+       follower. A soft-reset NMOS follower cannot take the column 1.0 V below
+       its 1.09 V reset level at 3.0 V and -20 C, so the real pixel's usable
+       swing is stated at each corner; the test pixel carries the trim.
+     - Project rows pixel_transfer_span and pixel_transfer_inl (trim, every
+       corner).
+   * - W6
+     - rst fell 230 ns before amp_rst was released, with the column 5.5 mV
+       from settled; at x16 the reset crossing sat near 37 counts, and the
+       amplifier was still 2.6 to 5 mV short at the first signal ramp.
+     - serious
+     - rst falls at cycle 50 of the reset phase (0.63 us before amp_rst is
+       released, about 12 time constants), and the transfer phase is 151
+       cycles, leaving 101 cycles after tx falls.
+     - Project rows reset_window_x16 and dark_code_x16_m4 (power, every
+       corner, on the first row after a wake).
+   * - W7
+     - The bench photodiode shared its charge with the 0.36 fF node behind tx
+       (42.2 against 44.6 uV/e-) and forward-biased near 1500 electrons.
+     - minor
+     - ``benches/photodiode.sp``: a pinned photodiode that hands its whole
+       charge to FD while tx is open and never pulls fd_in below its pinning
+       level.
+     - Project row pixel_transfer_span (trim); the trim converts the real
+       pixel by charge.
+   * - W8
+     - At fast and x16 the held aout drifted -0.95 mV/us, from an off pull-up
+       on the held load gate and gate-induced drain leakage of the PMOS
+       switches on vin (dark code -6.5 at M = 4).
+     - serious
+     - The pull-up is gone, the switches on vin are NMOS only, the PMOS halves
+       of the feedback switches are 0.35 um. -0.062 mV/us at fast.
+     - Project row dark_code_x16_m4 (power, every corner);
+       ``benches/blocks/colamp_hold.sp`` at the crossings.
+   * - W9
+     - The comparator's delay moved along the ramp (+/-2.8 ns at tt, +/-56 ns
+       at ff, 85 C, 3.0 V) as its NMOS pair left saturation near full scale.
+     - serious
+     - PMOS pair with a resistor-set first stage: +/-0.3 to +/-0.9 ns over the
+       whole ramp at every corner and crossing.
+     - ``benches/blocks/comparator_delay.sp`` at the crossings; rows
+       gain_error_x1 and inl_mid (trim).
+   * - W10
+     - The RTL did not synthesise: two asynchronous controls in one event list.
+     - serious
+     - One combined clear; ``make synth`` maps the logic to sg13g2 cells in CI.
+     - ``make check`` builds the netlist on every CI run.
+   * - W11
+     - The power rows counted as met without the logic's own current, and the
+       plan's logic leakage alone (0.8 uA) exceeded the measured total.
+     - serious
+     - The power bench prints its figures under analog names only; the logic
+       netlist leaks 3.24 uA at ff, 85 C in power-down (case D3).
+     - Rows power_active and powerdown_current stand pending.
+   * - W12
+     - The Icarus benches passed with the ready check removed, with
+       WakeCycles = 2 and with the no-crossing clip deleted; a configuration
+       load during a row could change M between the halves.
+     - serious
+     - Configuration is taken at the row start; new cases for a start during
+       the wake, the wake timing, a no-crossing clip after a good reset
+       crossing, and a load during a row.
+     - ``tests/logic/sequence_tb.sv`` and ``bwi_counts_tb.sv``; each of the
+       four slips was planted in a copy and failed.
+   * - W13
+     - The measurement tests passed with the halves swapped, the last ramp
+       dropped instead of the pre-run, the code read at the first sample and
+       the x16 figure fed the x1 pair; the crossing window ran two periods
+       past the ramp, unlike the logic.
+     - serious
+     - Rows are read from their own ramps, codes only after done, crossings
+       only while run is high, the sweep column by name, and the kit path only
+       from PDK_ROOT.
+     - ``tests/test_measure.py``, ``tests/test_trim.py`` (each slip planted
+       in a copy and failed).
+   * - W14
+     - The start-up figure was judged against the bias's own final value, so a
+       bias stuck at zero passed.
+     - minor
+     - The figure is printed only when the final current lies within 20 % of
+       its design value.
+     - Row bias_startup.
+   * - W15
+     - The ramp reference's loop bench had no operating point at tt, 3.0 V,
+       wcs and at sf, -20 C, 3.0 V.
+     - minor
+     - Node sets and a closed-loop check of the operating point; the bench
+       fails if vfb is more than 10 mV from Vref.
+     - Row phase_margin_ramp_ref; ``tests/test_loop.py``.
+   * - W16
+     - CI worked only because a pyenv Python came first on PATH.
+     - minor
+     - CI installs the distribution's python3-pytest and runs it with
+       /usr/bin/python3.
+     - ``.ci/run``.
+
+Not repaired here: the ramp slope follows vdda one for one after trim, so a
+supply change needs a new trim (stated in the README); and the other columns'
+comparators load the ramp with 82 to 100 fF each in auto-zero and about 40 fF
+while converting, where the specification's lump is a linear 10 pF, which is
+the shared ramp buffer's job in later work.
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A branch cut by one series switch lets a diode-connected device
+       discharge its own gate: a 4/2 um PMOS mirror fell from 5.02 uA to
+       19 nA within 1 us at ff, 85 C. Isolated nodes leak 10 to 32 pA/um, so
+       a held DAC gate drifts past tolerance in about 80 us.
+     - serious
+     - In the bias and ramp reference the switch sits in the diode connection
+       and the branches are cut on the supply side, so the gates keep their
+       charge. A sleep long enough to leak it away ends in a start-up, which
+       the wake counter does not cover; the wake rows are judged after a
+       1.5 us sleep.
+     - Rows wake and first_row_error (wake); long sleeps are listed in
+       ``signoff/pending``.
+   * - D2
+     - Settle changes only the OTA tail, so the reference node's pole
+       (280 kohm with 5 pF) stays, and the loop cannot reach 0.2 % within
+       2 us from a cold start; the DAC-gate RC adds its own settling.
+     - serious
+     - The DAC runs on its held gate through the wake while the loop
+       recovers; the filter reconnects when settle falls. The speed-up tail
+       was dropped after it cut the loop's margin to 39 to 41 degrees.
+     - wake.dac_settle_us and first_row_error (every corner).
+   * - D3
+     - At ff, 1.32 V, 85 C each flop leaks 20 to 30 nA, so the logic alone
+       exceeds the power-down limit. The synthesised netlist (93 flops) drew
+       3.24 uA in ngspice.
+     - serious
+     - To be fixed by switching the logic's supply off in power-down with the
+       configuration registers and the clock entry kept on, and every control
+       line clamped to its safe state at the kit buffers. Not built here.
+     - Rows powerdown_current and power_active stand pending
+       (``doc/notes/logic-leakage.md``).
+   * - D4
+     - If power-down cleared the configuration, the trim would return to
+       code 32 after every wake, a 4 to 24 % gain error.
+     - serious
+     - The configuration registers are cleared by power-on reset only.
+     - ``tests/logic/sequence_tb.sv``: the trim loaded before a sleep is the
+       one the next row runs with.
+   * - D5
+     - If pd falls while clk is high, the gated clock edge and the release of
+       the clear coincide, and flops may see an edge inside recovery.
+     - serious
+     - Already so in the RTL: every power-down clear is released through two
+       flops on the gated clock; only those two see the coincident edge.
+     - ``tests/logic/pd_midframe_tb.sv``.
+   * - D6
+     - The plan latched M and gain at the row start but not the trim: a load
+       between the halves would move a mid-scale code by 15 LSB.
+     - serious
+     - M, gain, trim and the pixel select are all taken at the row start.
+     - ``tests/logic/sequence_tb.sv``.
+   * - D7
+     - A start that arrives while settle is high is undefined in the plan.
+     - minor
+     - It is refused, like any start before ready; ready is a port of the
+       logic and the controller waits for it.
+     - ``tests/logic/sequence_tb.sv`` (two starts during the wake counter).
+   * - D8
+     - A wake checked at x1 on aout cannot see the column load's filtered
+       gate settling after settle falls (0.3 to 0.7 LSB at x16).
+     - minor
+     - The x16, M = 4 dark row of the power bench is the first row after a
+       wake.
+     - Project row dark_code_x16_m4 (power, every corner).
+   * - D9
+     - A transistor-level logic netlist over an M = 4 frame takes about an
+       hour of CPU a corner.
+     - serious
+     - The logic's active current is not simulated over the frame; its share
+       stays pending until it is taken from short windows of each phase.
+     - Row power_active stands pending.

@@ -52,9 +52,9 @@ def average_rampgen(text):
     text = text.replace(" ramp ibias\n", " ramp ibias vsc vfb\n", 1)
     text = re.sub(r"^XMs[12] .*\n", "", text, flags=re.M)
     text = re.sub(r"^XCsc .*\n", f"Rsc_avg vsc vss {resistance:.5g}\n", text, flags=re.M)
-    if "XMin_fb nload vsc tail" not in text:
+    text, cuts = re.subn(r"^(XMin_fb \S+) vsc tail", r"\1 vfb tail", text, flags=re.M)
+    if cuts != 1:
         raise LoopError("rampgen has no OTA feedback device XMin_fb")
-    text = text.replace("XMin_fb nload vsc tail", "XMin_fb nload vfb tail")
     return text.replace(".ends rampgen", ".ends rampgen_avg")
 
 

@@ -25,6 +25,10 @@ T_FIRST = 2.6e-6        # first start, after the wake counter
 FRAME = 6.6e-6          # one M = 1 row, 641 cycles, and a little idle
 V_RESET = 2.2           # test pixel gate during the reset samples
 STEP_DELAY = 137 + 80   # cycles from the row start to the transfer phase at M = 1
+CONVERSION_GAIN = 45e-6 # volts at the floating diffusion for one electron
+LIGHT_AT = 0.6e-6       # after the row's photodiode reset, before its transfer
+LIGHT_FOR = 100e-9
+ELECTRON = 1.602177e-19
 
 
 class TrimError(RuntimeError):
@@ -68,6 +72,15 @@ def sweep_pairs(table, gate="v-sweep", column="v(col)"):
         if name not in table:
             raise TrimError(f"the follower sweep has no column {name}")
     return list(zip(table[gate], table[column]))
+
+
+def follower_gain(col_of_gate, around=V_RESET, half_width=0.05):
+    """Small-signal gain of the follower at the reset level, from the sweep."""
+    pairs = sorted(col_of_gate)
+    gain = (interpolate(pairs, around + half_width) - interpolate(pairs, around - half_width)) / (2 * half_width)
+    if not 0.3 < gain < 1.0:
+        raise TrimError(f"follower gain {gain:.3f} at {around} V is not that of a source follower")
+    return gain
 
 
 def interpolate(pairs, x):
@@ -118,7 +131,7 @@ class Corner:
             "Vrs rs 0 {vdd}",
             "Vg vtest 0 2.2",
             "Xbias vdda 0 pd ibias_amp ibias_cmp ibias_ramp ibias_load vcasn vcasp bias",
-            "Xload vdda 0 pd col ibias_load column_load",
+            "Xload vdda 0 pd 0 col ibias_load column_load",
             "Xtest vdda 0 col rs vtest test_pixel",
             ".control", "set num_threads=1",
             f"dc Vg {V_RESET - 1.5} {V_RESET + 0.1} 0.01",
@@ -127,18 +140,28 @@ class Corner:
         self.run("follower", lines)
         return sweep_pairs(measure.read_table(os.path.join(self.folder, "follower.dat")))
 
-    def convert(self, name, gain_sel, trim_code, steps):
-        """Convert one frame per gate step, back to back, and return their codes."""
+    def convert(self, name, gain_sel, trim_code, steps=None, electrons=None):
+        """Convert one frame per test pixel gate step, or per charge on the real
+        pixel's photodiode, back to back, and return their codes."""
+        if (steps is None) == (electrons is None):
+            raise TrimError("a conversion takes gate steps or electrons, one of them")
+        frames = len(steps if steps is not None else electrons)
         root = self.root
         with open(os.path.join(root, "benches/rig.sp")) as handle:
             rig = handle.read().replace("$ROOT", root)
         rig_copy = os.path.join(self.folder, "rig.sp")
         with open(rig_copy, "w") as handle:
             handle.write(rig)
-        starts = [T_FIRST + k * FRAME for k in range(len(steps))]
+        starts = [T_FIRST + k * FRAME for k in range(frames)]
         stop = starts[-1] + FRAME + 0.2e-6
         vtest = ["0 0", f"200n {V_RESET}"]
-        for start, step in zip(starts, steps):
+        light = ["0 0"]
+        for start, count in zip(starts, electrons or []):
+            current = count * ELECTRON / LIGHT_FOR
+            light += [f"{start + LIGHT_AT:.6g} 0", f"{start + LIGHT_AT + 1e-9:.6g} {current:.6g}",
+                      f"{start + LIGHT_AT + LIGHT_FOR:.6g} {current:.6g}",
+                      f"{start + LIGHT_AT + LIGHT_FOR + 1e-9:.6g} 0"]
+        for start, step in zip(starts, steps or []):
             edge = start + 10e-9 + STEP_DELAY * 10e-9 + 300e-9
             vtest += [f"{edge:.6g} {V_RESET}", f"{edge + 20e-9:.6g} {V_RESET - step:.6g}",
                       f"{start + FRAME - 150e-9:.6g} {V_RESET - step:.6g}",
@@ -154,14 +177,16 @@ class Corner:
             f".include {rig_copy}",
             "Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)",
             "Vpd pd_src 0 0",
-            "Iph fd_in 0 0",
+            f".include {self.root}/benches/photodiode.sp",
+            "Xpd fd_in tx_d light 0 photodiode",
+            "Ilight 0 light PWL(" + " ".join(light) + ")",
             "Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})",
             "Vstart start_a 0 PWL(" + " ".join(pulses) + ")",
             "Vload load_a 0 PWL(0 0 400n 0 400.2n {vddd} 420n {vddd} 420.2n 0)",
             "Vm1 m1_a 0 0", "Vm0 m0_a 0 0",
             f"Vg1 g1_a 0 {bit(gain_sel, 1)}", f"Vg0 g0_a 0 {bit(gain_sel, 0)}",
         ] + [f"Vt{n} t{n}_a 0 {bit(trim_code, n)}" for n in range(5, -1, -1)] + [
-            "Vtest test_a 0 {vddd}",
+            "Vtest test_a 0 " + ("{vddd}" if steps is not None else "0"),
             "Vvt vtest_src 0 PWL(" + " ".join(vtest) + ")",
             "Rvt vtest_src vtest 1k",
             ".control", "set num_threads=1",
@@ -172,7 +197,7 @@ class Corner:
             f"wrdata {data} {columns}", ".endc"]
         self.run(name, lines)
         table = measure.read_table(os.path.join(self.folder, data))
-        return frame.read_codes(table, len(steps), self.supply)
+        return frame.read_codes(table, frames, self.supply)
 
 
 def trim(corner):
@@ -185,12 +210,18 @@ def trim(corner):
     span_mid = high - low
     code = trim_code_from_span(span_mid)
 
-    # the verification and the x16 pair need only the code, so they run side by side
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # the real pixel's levels, by charge through the follower's own gain
+    follower = follower_gain(sweep)
+    charges = [round(LEVELS[k] * FULL_SCALE_X1 / (CONVERSION_GAIN * follower)) for k in ("10", "50", "90")]
+
+    # the verification, the x16 pair and the real pixel need only the code, so they run side by side
+    with ThreadPoolExecutor(max_workers=3) as pool:
         verify = pool.submit(corner.convert, "verify_x1", 0, code, [x1["10"], x1["90"], x1["50"]])
         pair = pool.submit(corner.convert, "pair_x16", 2, code, [x16["10"], x16["90"]])
+        pixel = pool.submit(corner.convert, "pixel_x1", 0, code, None, charges)
         low1, high1, mid1 = verify.result()
         low16, high16 = pair.result()
+        low_px, mid_px, high_px = pixel.result()
 
     return {
         "code": code,
@@ -201,6 +232,13 @@ def trim(corner):
         "gain_error_x1_pct": measure.gain_error_pct(low1, high1),
         "gain_error_x16_pct": measure.gain_error_pct(low16, high16),
         "inl_lsb": measure.mid_deviation_lsb(low1, mid1, high1),
+        "follower_gain": follower,
+        "pixel_electrons_90": charges[2],
+        "pixel_codes_10": low_px,
+        "pixel_codes_50": mid_px,
+        "pixel_codes_90": high_px,
+        "pixel_span_error_pct": measure.gain_error_pct(low_px, high_px),
+        "pixel_inl_lsb": measure.mid_deviation_lsb(low_px, mid_px, high_px),
     }
 
 

@@ -10,7 +10,7 @@ SECOND_ROW = 8.6e-6      # after the wake, where the bench starts the settled ro
 
 
 def figures(table, supply):
-    for name in ("time", "v(pd)", "v(amp_rst_nd)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vdac)"):
+    for name in ("time", "v(pd)", "v(amp_rst_nd)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)"):
         if name not in table:
             raise measure.MeasureError(f"the waveform has no column {name}")
     time = table["time"]
@@ -25,7 +25,7 @@ def figures(table, supply):
         raise measure.MeasureError("no row after the wake")
 
     aout = measure.settle_time(time, table["v(xk.aout)"], wake_at, releases[0], AOUT_WINDOW)
-    dac = measure.settle_time(time, table["v(xk.xramp.vdac)"], wake_at, ramps[0], DAC_WINDOW)
+    dac = measure.settle_time(time, table["v(xk.xramp.vgd)"], wake_at, ramps[0], DAC_WINDOW)
     first = frame.row_crossings(table, 1, supply, start=wake_at)
     settled = frame.row_crossings(table, 1, supply, start=wake_at + SECOND_ROW)
     return {

@@ -47,3 +47,11 @@ def test_figures_missing_or_garbled_fail():
         loop.figures_from("pm_az1 = 61.5\n", ["pm_az1", "pm_az2"])
     with pytest.raises(loop.LoopError):
         loop.figures_from("pm_az1 = nope\n", ["pm_az1"])
+
+
+def test_ramp_operating_point_must_be_closed_loop():
+    assert loop.closed_loop(0.001) == 0.001
+    with pytest.raises(loop.LoopError):
+        loop.closed_loop(1.215)
+    with pytest.raises(loop.LoopError):
+        loop.closed_loop(float("nan"))

@@ -84,9 +84,10 @@ def test_sweep_pairs_need_both_columns():
 class ModelCorner:
     """A column whose codes follow the ramp slope, with its own gain at x1 and x16."""
 
-    def __init__(self, slope_at_32=1.10, gain_x1=1.0, gain_x16=16 * 0.985, reset_count=17):
+    def __init__(self, slope_at_32=1.10, gain_x1=1.0, gain_x16=16 * 0.985, reset_count=17, pixel=0.97):
         self.slope_at_32 = slope_at_32
         self.gains = {0: gain_x1, 2: gain_x16}
+        self.pixel = pixel
         self.reset_count = reset_count
         self.runs = []
 
@@ -94,12 +95,14 @@ class ModelCorner:
         # follower of gain 0.8 with 0.9 V of offset
         return [(g / 100, 0.8 * (g / 100 - 0.9)) for g in range(60, 241)]
 
-    def convert(self, name, gain_sel, trim_code, steps):
+    def convert(self, name, gain_sel, trim_code, steps=None, electrons=None):
         self.runs.append((name, gain_sel, trim_code))
         slope = self.slope_at_32 * (trim.FIXED_UNITS + trim_code) / (trim.FIXED_UNITS + 32)
         codes = []
-        for step in steps:
-            column = 0.8 * step
+        # the real pixel swings `pixel` times what its charge asks for
+        columns = [0.8 * step for step in steps] if steps is not None else \
+                  [self.pixel * count * trim.CONVERSION_GAIN * 0.8 for count in electrons]
+        for column in columns:
             codes.append(round(self.reset_count + column * self.gains[gain_sel] * 256 / slope) - self.reset_count)
         return codes
 
@@ -112,7 +115,22 @@ def test_trim_known_answers():
     assert figures["gain_error_x1_pct"] == pytest.approx(0.0, abs=0.6)
     assert figures["gain_error_x16_pct"] == pytest.approx(-1.5, abs=0.6)
     assert figures["inl_lsb"] == pytest.approx(0.0, abs=1.0)
-    assert [run[1] for run in corner.runs] == [0, 0, 2]
+    assert sorted(run[1] for run in corner.runs) == [0, 0, 0, 2]
+    assert figures["follower_gain"] == pytest.approx(0.8)
+    assert figures["pixel_span_error_pct"] == pytest.approx(-3.0, abs=0.6)
+    assert figures["pixel_codes_90"] > figures["pixel_codes_10"]
+
+
+def test_trim_pixel_span_follows_the_pixel_not_the_test_pixel():
+    assert trim.trim(ModelCorner(pixel=1.02))["pixel_span_error_pct"] == pytest.approx(2.0, abs=0.6)
+    assert trim.trim(ModelCorner(pixel=0.99))["gain_error_x1_pct"] == pytest.approx(0.0, abs=0.6)
+
+
+def test_follower_gain_known_answer_and_refusal():
+    sweep = [(g / 100, 0.8 * (g / 100 - 0.9)) for g in range(60, 241)]
+    assert trim.follower_gain(sweep) == pytest.approx(0.8)
+    with pytest.raises(trim.TrimError):
+        trim.follower_gain([(g / 100, 1.5 * g / 100) for g in range(60, 241)])
 
 
 def test_trim_x16_error_comes_from_the_x16_pair():

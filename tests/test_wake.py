@@ -20,7 +20,7 @@ def wake_table(first_signal=140.0, settled_signal=139.5, dac_tau=200 * NS, bump=
     rows = [(2.5 * US, 12, 5), (2.7 * US, 64, 12), (3.5 * US, 256, first_signal),
             (9.7 * US, 12, 5), (9.9 * US, 64, 12), (10.7 * US, 256, settled_signal)]
     table = {name: [] for name in ("time", "v(pd)", "v(amp_rst_nd)", "v(run_d)", "v(comp)",
-                                   "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vdac)")}
+                                   "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)")}
     for k in range(14000):
         t = k * NS
         run, comp = ramp_level(t, rows)
@@ -31,7 +31,7 @@ def wake_table(first_signal=140.0, settled_signal=139.5, dac_tau=200 * NS, bump=
         table["v(run_d)"].append(run)
         table["v(comp)"].append(comp)
         table["v(xk.aout)"].append(0.5 + 0.05 * math.exp(-after / (100 * NS)))
-        table["v(xk.xramp.vdac)"].append(1.0 + 0.01 * math.exp(-after / dac_tau))
+        table["v(xk.xramp.vgd)"].append(1.0 + 0.01 * math.exp(-after / dac_tau))
         ramp = 0.0
         if 10.7 * US <= t < 10.7 * US + 2560 * NS:
             ramp = (t - 10.7 * US) / (10 * NS) * 3.9e-3
@@ -64,7 +64,7 @@ def test_wake_first_row_error_sign():
 
 def test_wake_refuses_missing_columns_and_rows():
     table = wake_table()
-    del table["v(xk.xramp.vdac)"]
+    del table["v(xk.xramp.vgd)"]
     with pytest.raises(measure.MeasureError):
         wake.figures(table, 1.2)
     table = wake_table()

@@ -9,6 +9,7 @@ module sequence_tb;
 
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, start = 1'b0, comp, load = 1'b0;
   logic [1:0] m = 2'd0, gain = 2'd0;
+  logic [5:0] trim_in = 6'd20;
   logic rs, rs_test, rst, tx, amp_rst_n, az_n, g4, g16, run, hold_n, ramp_rst_n, sck;
   logic settle, ready, done, clip;
   logic [5:0]  trim;
@@ -21,7 +22,7 @@ module sequence_tb;
 
   kumsel_ctrl u_dut (
     .clk_i(gclk), .rst_ni(rst_n), .pd_i(pd), .start_i(start), .comp_i(comp),
-    .cfg_load_i(load), .cfg_m_i(m), .cfg_gain_i(gain), .cfg_trim_i(6'd20), .cfg_test_i(1'b0),
+    .cfg_load_i(load), .cfg_m_i(m), .cfg_gain_i(gain), .cfg_trim_i(trim_in), .cfg_test_i(1'b0),
     .rs_o(rs), .rs_test_o(rs_test), .rst_o(rst), .tx_o(tx), .amp_rst_no(amp_rst_n), .az_no(az_n),
     .g4_o(g4), .g16_o(g16), .ramp_run_o(run), .ramp_hold_no(hold_n), .ramp_rst_no(ramp_rst_n),
     .sck_o(sck), .trim_o(trim), .settle_o(settle), .ready_o(ready), .done_o(done),
@@ -66,6 +67,11 @@ module sequence_tb;
     repeat (2) @(posedge clk);
     #1 check(!settle, "settle low once ready");
 
+    // a configuration loaded before a sleep is the one the next row runs with
+    @(negedge clk) load = 1'b1;
+    @(negedge clk) load = 1'b0;
+    trim_in = 6'd45;
+
     // power-down, then starts while the wake counter runs
     #3 pd = 1'b1;
     #1 check(settle && !ready, "settle high at once in power-down");
@@ -86,6 +92,10 @@ module sequence_tb;
     check(!rs && !run && !amp_rst_n, "starts during the wake counter refused");
     repeat (MaxWakeCycles - MinWakeCycles + 5) @(posedge clk);
     check(ready, $sformatf("ready %0d cycles after pd falls", MaxWakeCycles));
+    pulse_start();
+    wait (run);
+    check(trim == 6'd20, "trim loaded before the sleep kept through it");
+    @(posedge done) #1;
 
     // M = 4 row with gain x16; a load of M = 1 and x1 during its reset half
     @(negedge clk) begin m = 2'd2; gain = 2'd2; load = 1'b1; end
@@ -105,9 +115,9 @@ module sequence_tb;
     @(posedge done) #1;
     check($signed(code) == 88 && !clip, $sformatf("next row at M = 1: 88, got %0d", $signed(code)));
     check(!g16 && !g4, "next row at x1");
-    check(trim == 6'd20, "trim taken at the row start");
+    check(trim == 6'd45, "trim taken at the row start");
 
-    check(ramp_starts == 10, $sformatf("ramp starts counted: %0d", ramp_starts));
+    check(ramp_starts == 12, $sformatf("ramp starts counted: %0d", ramp_starts));
     check(sck_phase_misses == 0, $sformatf("%0d ramps started at another sck phase", sck_phase_misses));
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;

@@ -12,3 +12,7 @@ when a wider vector is given.
 **Fix.** The co-simulation wrapper keeps `ready` inside, which leaves 32
 outputs. Its header says why, so the next signal added there goes in by
 replacing one, or through a second instance.
+
+**Later.** The limit is on each Verilog port, not on the instance's list: a
+probe with one 32-bit and one 4-bit output port drove all 36 nodes. The
+wrapper now brings settle and ready out on a second output port.
