@@ -38,11 +38,11 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
-save v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
+save v(pd) v(rs_test_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
 * the second row ends near 20.1 us
 tran 1n 20.3u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd) v(amp_rst_nd) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
+wrdata wake.dat v(pd) v(rs_test_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
 .endc
 .end

@@ -4,13 +4,14 @@ from kumsel import frame, measure
 
 AOUT_WINDOW = 1.95e-3    # 0.5 LSB at x1
 # DAC gate line against DAC current: 0.2 % of the current over the largest
-# gm/Id of the DAC devices at the sign-off corners
-DAC_WINDOW = 0.002 / 10.0
+# gm/Id of the DAC's main devices at the sign-off corners (19.5 per volt at
+# slow, in the ramp generator's block bench)
+DAC_WINDOW = 0.002 / 20.0
 SECOND_ROW = 8.6e-6      # after the wake, where the bench starts the settled row
 
 
 def figures(table, supply):
-    for name in ("time", "v(pd)", "v(amp_rst_nd)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)"):
+    for name in ("time", "v(pd)", "v(rs_test_d)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)"):
         if name not in table:
             raise measure.MeasureError(f"the waveform has no column {name}")
     time = table["time"]
@@ -19,12 +20,13 @@ def figures(table, supply):
     if len(falls) != 1:
         raise measure.MeasureError(f"expected one fall of pd, found {len(falls)}")
     wake_at = falls[0]
-    releases = [t for t in measure.crossings(time, table["v(amp_rst_nd)"], level) if t > wake_at]
+    rows = [t for t in measure.crossings(time, table["v(rs_test_d)"], level) if t > wake_at]
     ramps = [t for t in measure.crossings(time, table["v(run_d)"], level) if t > wake_at]
-    if not releases or not ramps:
+    if not rows or not ramps:
         raise measure.MeasureError("no row after the wake")
 
-    aout = measure.settle_time(time, table["v(xk.aout)"], wake_at, releases[0], AOUT_WINDOW)
+    # the amplifier is judged up to the row's start, the DAC up to its first ramp
+    aout = measure.settle_time(time, table["v(xk.aout)"], wake_at, rows[0], AOUT_WINDOW)
     dac = measure.settle_time(time, table["v(xk.xramp.vgd)"], wake_at, ramps[0], DAC_WINDOW)
     first = frame.row_crossings(table, 1, supply, start=wake_at)
     settled = frame.row_crossings(table, 1, supply, start=wake_at + SECOND_ROW)
@@ -32,7 +34,8 @@ def figures(table, supply):
         "time_us": max(aout, dac) * 1e6,
         "aout_settle_us": aout * 1e6,
         "dac_settle_us": dac * 1e6,
-        "row_start_us": (ramps[0] - wake_at) * 1e6,
+        "row_start_us": (rows[0] - wake_at) * 1e6,
+        "first_ramp_us": (ramps[0] - wake_at) * 1e6,
         "first_row_lsb": first["offset_lsb"],
         "settled_row_lsb": settled["offset_lsb"],
         "first_row_error_lsb": first["offset_lsb"] - settled["offset_lsb"],
