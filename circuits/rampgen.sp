@@ -1,38 +1,82 @@
 * rampgen: trimmed current ramp from a switched-capacitor reference
-.subckt rampgen vdda vss pd sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias
+.subckt rampgen vdda vss pd settle sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias
 
 * power-down complement
 XMpdbp pdb pd vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
 XMpdbn pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
+* delayed power-down for the dac switches
+* The DAC drains jump when their switches open and kick vgd through Cgd. The
+* switches open some tens of ns after pd rises, once the filter switch has let
+* go of vgd, so the kick is undone at wake.
+XMdly1_p pdbl pd vdda vdda sg13_hv_pmos w=0.5u l=8u as=0.25p ad=0.25p ps=2u pd=2u
+XMdly1_n pdbl pd vss vss sg13_hv_nmos w=0.5u l=8u as=0.25p ad=0.25p ps=2u pd=2u
+XCdly pdbl vss cap_cmim w=5.8u l=5.8u ; 50 fF
+XMdly2_p pdl pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMdly2_n pdl pdbl vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+
+* filter switch drive, low only while settle and pd are both low
+XMen_p1 enm settle vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+XMen_p2 en pd enm vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+XMen_n1 en settle vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMen_n2 en pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMenb_p filtn en vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMenb_n filtn en vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMdum_p dumn filtn vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMdum_n dumn filtn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+
+* Power-down opens a series switch in every branch and clamps no gate, so vg,
+* vgd, vcp, nload, ibias, vref and vsc keep their charge and the loop wakes
+* where it stopped.
+
 * bias input and sinks
-XMbias ibias ibias vss vss sg13_hv_nmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
-XMbias_pd ibias pd vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMtail tail ibias vss vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; 1 uA
-XMcas_snk vcp ibias vss vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; 1 uA
+XMbias dbias ibias vss vss sg13_hv_nmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u
+XSbias ibias pdb dbias vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XStail tail pdb tail_m vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+XMtail tail_m ibias vss vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; 1 uA
+XMcas_snk cas_d ibias vss vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; 1 uA
+XScas vcp pd cas_d vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 
 * dac cascode gate
-XMcas_dio vcp vcp vdda vdda sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+XMcas_dio dcas vcp vdda vdda sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+XScas_dio vcp pd dcas vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 
 * reference divider, 9/20 of vdda
 XMdiv_sw div_top pd vdda vdda sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XRdiv_top div_top vref vss rhigh w=0.5u l=279.4u
-XRdiv_bot vref vss vss rhigh w=0.5u l=228.6u
+XRdiv_bot vref div_bot vss rhigh w=0.5u l=228.6u
+XSdiv_bot div_bot pdb vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 
 * ota
-XMin_ref vg vref tail vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
-XMin_fb nload vsc tail vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
-XMload_dio nload nload vdda vdda sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
-XMload vg nload vdda vdda sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+XMin_ref ota_out vref tail vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMin_fb dld vsc tail vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMload_dio dld nload vdda vdda sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+XSld nload pd dld vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u ; holds the mirror gate, else vg sags at wake while it recharges
+XMload ota_out nload vdda vdda sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+XSout vg pd ota_out vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 XCc vcc vg cap_cmim w=36.5u l=36.5u
 XRz vcc vsc vss rppd w=0.5u l=10u
-XMvg_pd vg pdb vdda vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 
 * reference branch, 128 units
 XMref_main ref_s vg vdda vdda sg13_hv_pmos w=128u l=2u ng=32 as=32p ad=32p ps=144u pd=144u
 XMref_sw ref_c pd ref_s vdda sg13_hv_pmos w=8u l=0.4u ng=2 as=4p ad=4p ps=17u pd=17u
 XMref_cas vsc vcp ref_c vdda sg13_hv_pmos w=32u l=1u ng=8 as=16p ad=16p ps=68u pd=68u
 XCf vsc vss cap_cmim w=57.7u l=57.7u
+
+* dac gate filter
+* The sck steps on vsc reach vg through Cc, so the DAC gates sit behind two RC
+* sections outside the loop. The switch between them opens while settle is
+* high, so the DAC runs on the held vgd while the loop recovers from a wake, and
+* it closes onto the already smoothed vgp to keep the error set by the ripple's
+* phase at that moment small. A half-size dummy on vgf cancels the switch
+* charge, and its drive comes after filtn so that it turns on only once the
+* switch is off.
+XRpre vg vgp vss rppd w=0.5u l=96u ; 50 kohm, 0.1 us
+XCpre vgp vdda cap_cmim w=36.5u l=36.5u ; 2 pF
+XSfilt vgp filtn vgf vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSfilt_dummy vgf dumn vgf vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XRfilt vgf vgd vss rppd w=0.5u l=173u ; 90 kohm, 0.4 us with the DAC gates
+XCfilt vgd vdda cap_cmim w=51.6u l=51.6u ; 4 pF
 
 * switched capacitor
 XMs1 sctop ph1 vsc vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
@@ -66,44 +110,56 @@ XMd2b_p del2 d2a vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd
 XMd2b_n del2 d2a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
 * dac, fixed 93 units
-XMfix_main fix_s vg vdda vdda sg13_hv_pmos w=93u l=2u ng=31 as=31p ad=31p ps=105u pd=105u
-XMfix_sw fix_c pd fix_s vdda sg13_hv_pmos w=6u l=0.4u ng=2 as=3p ad=3p ps=13u pd=13u
+XMfix_main fix_s vgd vdda vdda sg13_hv_pmos w=93u l=2u ng=31 as=31p ad=31p ps=105u pd=105u
+XMfix_sw fix_c pdl fix_s vdda sg13_hv_pmos w=6u l=0.4u ng=2 as=3p ad=3p ps=13u pd=13u
 XMfix_cas dac vcp fix_c vdda sg13_hv_pmos w=23.25u l=1u ng=6 as=12p ad=12p ps=50u pd=50u
 
 * dac, trimmed units
-XMt5_inv_p t5b trim5 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
-XMt5_inv_n t5b trim5 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMt5_main t5_s vg vdda vdda sg13_hv_pmos w=32u l=2u ng=8 as=16p ad=16p ps=68u pd=68u
+XMt5_nand_p1 t5b trim5 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt5_nand_p2 t5b pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt5_nand_n1 t5b trim5 t5m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt5_nand_n2 t5m pdbl vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt5_main t5_s vgd vdda vdda sg13_hv_pmos w=32u l=2u ng=8 as=16p ad=16p ps=68u pd=68u
 XMt5_sw t5_c t5b t5_s vdda sg13_hv_pmos w=2u l=0.4u as=1p ad=1p ps=5u pd=5u
 XMt5_cas dac vcp t5_c vdda sg13_hv_pmos w=8u l=1u ng=2 as=4p ad=4p ps=17u pd=17u
 
-XMt4_inv_p t4b trim4 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
-XMt4_inv_n t4b trim4 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMt4_main t4_s vg vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=36u pd=36u
+XMt4_nand_p1 t4b trim4 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt4_nand_p2 t4b pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt4_nand_n1 t4b trim4 t4m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt4_nand_n2 t4m pdbl vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt4_main t4_s vgd vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=36u pd=36u
 XMt4_sw t4_c t4b t4_s vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 XMt4_cas dac vcp t4_c vdda sg13_hv_pmos w=4u l=1u as=2p ad=2p ps=9u pd=9u
 
-XMt3_inv_p t3b trim3 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
-XMt3_inv_n t3b trim3 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMt3_main t3_s vg vdda vdda sg13_hv_pmos w=8u l=2u ng=2 as=4p ad=4p ps=17u pd=17u
+XMt3_nand_p1 t3b trim3 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt3_nand_p2 t3b pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt3_nand_n1 t3b trim3 t3m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt3_nand_n2 t3m pdbl vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt3_main t3_s vgd vdda vdda sg13_hv_pmos w=8u l=2u ng=2 as=4p ad=4p ps=17u pd=17u
 XMt3_sw t3_c t3b t3_s vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
 XMt3_cas dac vcp t3_c vdda sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
 
-XMt2_inv_p t2b trim2 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
-XMt2_inv_n t2b trim2 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMt2_main t2_s vg vdda vdda sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMt2_nand_p1 t2b trim2 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt2_nand_p2 t2b pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt2_nand_n1 t2b trim2 t2m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt2_nand_n2 t2m pdbl vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt2_main t2_s vgd vdda vdda sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 XMt2_sw t2_c t2b t2_s vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
 XMt2_cas dac vcp t2_c vdda sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 
-XMt1_inv_p t1b trim1 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
-XMt1_inv_n t1b trim1 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMt1_main t1_s vg vdda vdda sg13_hv_pmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
+XMt1_nand_p1 t1b trim1 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt1_nand_p2 t1b pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt1_nand_n1 t1b trim1 t1m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt1_nand_n2 t1m pdbl vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt1_main t1_s vgd vdda vdda sg13_hv_pmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
 XMt1_sw t1_c t1b t1_s vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
 XMt1_cas dac vcp t1_c vdda sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 
-XMt0_inv_p t0b trim0 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
-XMt0_inv_n t0b trim0 vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
-XMt0_main t0_s vg vdda vdda sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+XMt0_nand_p1 t0b trim0 vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt0_nand_p2 t0b pdbl vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMt0_nand_n1 t0b trim0 t0m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt0_nand_n2 t0m pdbl vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMt0_main t0_s vgd vdda vdda sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
 XMt0_sw t0_c t0b t0_s vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
 XMt0_cas dac vcp t0_c vdda sg13_hv_pmos w=0.5u l=2u as=0.25p ad=0.25p ps=2u pd=2u
 

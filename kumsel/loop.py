@@ -8,6 +8,7 @@ switch (Middlebrook's double injection), and the ramp reference gets its
 switched capacitor replaced by the resistor 1/(f Csc) that it averages to.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -30,7 +31,7 @@ def subcircuit(netlist, name):
 
 def cut_comparator(text):
     """Comparator copy with both auto-zero loops cut for double injection."""
-    for old, new in (("XMsza aout_in azb out1", "XMsza cut1 azb out1"),
+    for old, new in (("XMsza aout_in az out1", "XMsza cut1 az out1"),
                      ("XMsz2 gate2 az out2", "XMsz2 cut2 az out2")):
         if old not in text:
             raise LoopError(f"comparator has no '{old}' to cut")
@@ -254,7 +255,15 @@ def run(folder, name, deck, names):
     return figures_from(result.stdout, names)
 
 
-def main():
+PARTS = ("amp", "az", "ramp")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop stability at one corner")
+    parser.add_argument("--part", choices=PARTS + ("all",), default="all",
+                        help="one loop, for a configuration that holds only its block")
+    args = parser.parse_args(argv)
+    parts = PARTS if args.part == "all" else (args.part,)
     try:
         header, netlist_path, folder = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
@@ -266,26 +275,40 @@ def main():
         copies = os.path.join(folder, "loop_copies.sp")
         with open(copies, "w") as handle:
             handle.write("* bench-only copies: loops opened for AC\n")
-            handle.write(cut_comparator(subcircuit(netlist, "comparator")) + "\n")
-            handle.write(average_rampgen(subcircuit(netlist, "rampgen")) + "\n")
+            if "az" in parts:
+                handle.write(cut_comparator(subcircuit(netlist, "comparator")) + "\n")
+            if "ramp" in parts:
+                handle.write(average_rampgen(subcircuit(netlist, "rampgen")) + "\n")
+            # the amplifier alone is biased by the bias block, as in the column
+            if "amp" in parts and not re.search(r"^\.subckt bias ", netlist, re.M | re.I):
+                handle.write(bias_block() + "\n")
         paths = {"header": header, "netlist": netlist_path, "copies": copies}
-        amp = run(folder, "loop_amp", AMP_DECK.format(**paths),
-                  ["pm_x1", "pm_x4", "pm_x16", "a0_x1"])
-        az = run(folder, "loop_az", AZ_DECK.format(stages=az_stages(), **paths), ["pm_az1", "pm_az2"])
-        ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["op_error", "pm_ramp"])
-        closed_loop(ramp["op_error"])
+        figures = {}
+        if "amp" in parts:
+            amp = run(folder, "loop_amp", AMP_DECK.format(**paths), ["pm_x1", "pm_x4", "pm_x16", "a0_x1"])
+            figures.update(pm_x1_deg=amp["pm_x1"], pm_x4_deg=amp["pm_x4"], pm_x16_deg=amp["pm_x16"],
+                           a0_db=amp["a0_x1"])
+        if "az" in parts:
+            az = run(folder, "loop_az", AZ_DECK.format(stages=az_stages(), **paths), ["pm_az1", "pm_az2"])
+            figures.update(pm_az1_deg=az["pm_az1"], pm_az2_deg=az["pm_az2"],
+                           pm_az_deg=worst_margin(az["pm_az1"], az["pm_az2"]))
+        if "ramp" in parts:
+            ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["op_error", "pm_ramp"])
+            closed_loop(ramp["op_error"])
+            figures.update(pm_ramp_deg=ramp["pm_ramp"])
     except (OSError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
-    print(f"pm_x1_deg = {amp['pm_x1']:.2f}")
-    print(f"pm_x4_deg = {amp['pm_x4']:.2f}")
-    print(f"pm_x16_deg = {amp['pm_x16']:.2f}")
-    print(f"a0_db = {amp['a0_x1']:.2f}")
-    print(f"pm_az1_deg = {az['pm_az1']:.2f}")
-    print(f"pm_az2_deg = {az['pm_az2']:.2f}")
-    print(f"pm_az_deg = {worst_margin(az['pm_az1'], az['pm_az2']):.2f}")
-    print(f"pm_ramp_deg = {ramp['pm_ramp']:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     return 0
+
+
+def bias_block():
+    """The project's bias cell, for a configuration that does not list it."""
+    path = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "circuits", "bias.sp")
+    with open(path) as handle:
+        return subcircuit(handle.read(), "bias")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ FULL_SCALE_X1 = 1.0     # volts at the column for 256 codes at x1
 LEVELS = {"10": 0.10, "50": 0.50, "90": 0.90}
 GAIN_X16 = 16
 
-T_FIRST = 2.6e-6        # first start, after the wake counter
+T_FIRST = 8.4e-6        # first start, once the logic is ready after power-on
 FRAME = 6.6e-6          # one M = 1 row, 641 cycles, and a little idle
 V_RESET = 2.2           # test pixel gate during the reset samples
 STEP_DELAY = 137 + 80   # cycles from the row start to the transfer phase at M = 1

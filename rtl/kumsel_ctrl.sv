@@ -22,7 +22,10 @@ module kumsel_ctrl #(
   parameter int TransferCycles = 151,  // signal ramps on the reset ramps' sck phase
   parameter int TxStart        = 10,
   parameter int TxCycles       = 40,
-  parameter int WakeCycles     = 180,
+  parameter int WakeCycles     = 150,  // ready after a wake, from the wake bench's settling
+  parameter int SettleCycles   = 100,  // settle falls this long after a wake
+  parameter int PowerOnCycles  = 800,  // ready after power-on: the ramp reference settles from cold
+  parameter int PowerOnSettle  = 200,
   parameter int SyncLatency    = 2
 ) (
   input  logic        clk_i,        // gated clock, stopped while pd_i is high
@@ -119,18 +122,30 @@ module kumsel_ctrl #(
   assign pd_rst_n = pd_sync_q[1];
 
   // wake counter
-  logic [7:0] wake_q;
+  // The first wake after power-on waits longer, because the ramp reference
+  // then starts from cold instead of from its held state.
+  logic [9:0] wake_q;
+  logic       powered_q;
+  logic [9:0] wake_len, settle_len;
+
+  assign wake_len   = powered_q ? 10'(WakeCycles) : 10'(PowerOnCycles);
+  assign settle_len = powered_q ? 10'(SettleCycles) : 10'(PowerOnSettle);
 
   always_ff @(posedge clk_i or negedge pd_rst_n) begin
-    if (!pd_rst_n)                 wake_q <= '0;
-    else if (wake_q != WakeCycles) wake_q <= wake_q + 8'd1;
+    if (!pd_rst_n)               wake_q <= '0;
+    else if (wake_q < wake_len)  wake_q <= wake_q + 10'd1;
   end
 
-  assign ready_o = wake_q == WakeCycles;
+  assign ready_o = wake_q >= wake_len;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni)      powered_q <= 1'b0;
+    else if (ready_o) powered_q <= 1'b1;
+  end
 
   always_ff @(posedge clk_i or negedge pd_rst_n) begin
     if (!pd_rst_n) settle_o <= 1'b1;
-    else           settle_o <= !ready_o;
+    else           settle_o <= wake_q < settle_len;
   end
 
   // sck divider, 12.5 MHz for the ramp reference

@@ -3,7 +3,7 @@ import pytest
 from kumsel import loop
 
 COMPARATOR = """.subckt comparator vdda vddd vss pd aout ramp az comp ibias
-XMsza aout_in azb out1 vss sg13_hv_pmos w=1u l=1u
+XMsza aout_in az out1 vss sg13_hv_nmos w=0.5u l=0.45u
 XMsz2 gate2 az out2 vss sg13_hv_nmos w=1u l=1u
 .ends comparator
 """
@@ -34,7 +34,7 @@ def test_averaged_switched_capacitor_known_answer():
 
 def test_comparator_cut_at_both_switches():
     text = loop.cut_comparator(COMPARATOR)
-    assert "XMsza cut1 azb out1" in text and "XMsz2 cut2 az out2" in text
+    assert "XMsza cut1 az out1" in text and "XMsz2 cut2 az out2" in text
     assert "Vinj1 aout_in cut1" in text and ".ends comparator_cut" in text
     with pytest.raises(loop.LoopError):
         loop.cut_comparator(COMPARATOR.replace("XMsza aout_in", "XMsza other"))

@@ -6,6 +6,8 @@ module sequence_tb;
 
   localparam int MinWakeCycles = 150;   // analog settling after pd falls, with margin
   localparam int MaxWakeCycles = 200;   // the specification's 2 us
+  localparam int SettleCycles  = 100;   // the ramp reference's filter reconnects here
+  localparam int PowerOnCycles = 800;   // the ramp reference from cold
 
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, start = 1'b0, comp, load = 1'b0;
   logic [1:0] m = 2'd0, gain = 2'd0;
@@ -60,10 +62,17 @@ module sequence_tb;
 
   int wake_cycles;
 
+  int powered_at;
+
   initial begin
     #22 rst_n = 1'b1;
     #1 check(settle && !ready, "settle high and ready low after power-on reset");
-    wait (ready);
+    powered_at = 0;
+    while (!ready) begin
+      @(posedge clk);
+      powered_at++;
+    end
+    check(powered_at >= PowerOnCycles, $sformatf("ready %0d cycles after power-on", powered_at));
     repeat (2) @(posedge clk);
     #1 check(!settle, "settle low once ready");
 
@@ -79,7 +88,11 @@ module sequence_tb;
     wake_cycles = 0;
     fork
       begin
-        repeat (MinWakeCycles - 5) @(posedge clk) wake_cycles++;
+        repeat (SettleCycles - 5) @(posedge clk) wake_cycles++;
+        check(settle, "settle high until the reference has recovered");
+        repeat (10) @(posedge clk) wake_cycles++;
+        check(!settle, $sformatf("settle low %0d cycles after pd falls", wake_cycles));
+        repeat (MinWakeCycles - SettleCycles - 10) @(posedge clk) wake_cycles++;
       end
       begin
         repeat (10) @(posedge clk);
@@ -88,7 +101,7 @@ module sequence_tb;
         pulse_start();
       end
     join
-    check(!ready && settle, $sformatf("not ready %0d cycles after pd falls", MinWakeCycles - 5));
+    check(!ready, $sformatf("not ready %0d cycles after pd falls", MinWakeCycles - 5));
     check(!rs && !run && !amp_rst_n, "starts during the wake counter refused");
     repeat (MaxWakeCycles - MinWakeCycles + 5) @(posedge clk);
     check(ready, $sformatf("ready %0d cycles after pd falls", MaxWakeCycles));
