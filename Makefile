@@ -27,15 +27,17 @@ $(BUILD)/synth/kumsel_ctrl.v: rtl/kumsel_ctrl.sv flow/synth.ys
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := signoff/kumsel.toml signoff/kumsel_colamp.toml signoff/kumsel_comparator.toml
+
 signoff: rtl synth
-	signoff run signoff/kumsel.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # what CI runs: build from source, the unit tests, then the whole sign-off
 check: rtl synth
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/kumsel.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one typical whole-column conversion that prints its codes
 frame: rtl
