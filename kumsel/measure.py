@@ -177,3 +177,28 @@ def interpolate_at(time, value, at):
                 return value[i]
             return value[i - 1] + (value[i] - value[i - 1]) * (at - time[i - 1]) / (time[i] - time[i - 1])
     raise MeasureError(f"{at:.4g} s lies outside the waveform")
+
+
+def running_mean(time, value, span, step=1e-9):
+    """Mean of `value` over the `span` before each point of a uniform grid, as (time, mean)."""
+    if len(time) != len(value) or len(time) < 2:
+        raise MeasureError("time and value must be equal lists of two points or more")
+    if not 0 < step < span < time[-1] - time[0]:
+        raise MeasureError(f"a running mean over {span:.4g} s needs a longer waveform and a finer step")
+    count = int((time[-1] - time[0]) / step) + 1
+    grid = [time[0] + k * step for k in range(count)]
+    samples, j = [], 0
+    for t in grid:
+        while j < len(time) - 2 and time[j + 1] < t:
+            j += 1
+        t0, t1 = time[j], time[j + 1]
+        share = 0.0 if t1 == t0 else min(max((t - t0) / (t1 - t0), 0.0), 1.0)
+        samples.append(value[j] + share * (value[j + 1] - value[j]))
+    width = int(round(span / step))
+    total = sum(samples[:width])
+    means_time, means = [], []
+    for k in range(width, count):
+        total += samples[k] - samples[k - width]
+        means_time.append(grid[k])
+        means.append(total / width)
+    return means_time, means

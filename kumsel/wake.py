@@ -8,6 +8,7 @@ AOUT_WINDOW = 1.95e-3    # 0.5 LSB at x1
 # slow, in the ramp generator's block bench)
 DAC_WINDOW = 0.002 / 20.0
 SECOND_ROW = 8.6e-6      # after the wake, where the bench starts the settled row
+SCK_PERIOD = 80e-9       # the DAC gate carries the reference's ripple at this period
 
 
 def figures(table, supply):
@@ -25,9 +26,12 @@ def figures(table, supply):
     if not rows or not ramps:
         raise measure.MeasureError("no row after the wake")
 
-    # the amplifier is judged up to the row's start, the DAC up to its first ramp
+    # Both are judged up to the first row's start; what the row itself does to
+    # them is in first_row_error_lsb, against a settled row.
     aout = measure.settle_time(time, table["v(xk.aout)"], wake_at, rows[0], AOUT_WINDOW)
-    dac = measure.settle_time(time, table["v(xk.xramp.vgd)"], wake_at, ramps[0], DAC_WINDOW)
+    # the ramp integrates the DAC current, so its gate is judged over whole sck periods
+    gate_time, gate = measure.running_mean(time, table["v(xk.xramp.vgd)"], SCK_PERIOD)
+    dac = measure.settle_time(gate_time, gate, wake_at, rows[0], DAC_WINDOW)
     first = frame.row_crossings(table, 1, supply, start=wake_at)
     settled = frame.row_crossings(table, 1, supply, start=wake_at + SECOND_ROW)
     return {

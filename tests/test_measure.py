@@ -210,3 +210,18 @@ def test_settle_time_refuses_bad_input():
         measure.settle_time(time, [0.0, 0.0], 0.0, 1.0, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, [0.0, 0.0, 0.0], 0.0, 1.0, 0.0)
+
+
+def test_running_mean_removes_a_ripple_of_its_period():
+    time = [k * 0.5 * NS for k in range(4001)]
+    value = [1.0 + 0.01 * math.sin(2 * math.pi * t / (80 * NS)) + (0.002 if t > 1000 * NS else 0.0) for t in time]
+    grid, mean = measure.running_mean(time, value, 80 * NS)
+    assert grid[0] == pytest.approx(80 * NS)
+    early = [m for t, m in zip(grid, mean) if 200 * NS < t < 900 * NS]
+    late = [m for t, m in zip(grid, mean) if t > 1200 * NS]
+    assert max(abs(m - 1.0) for m in early) < 2e-4
+    assert max(abs(m - 1.002) for m in late) < 2e-4
+    with pytest.raises(measure.MeasureError):
+        measure.running_mean(time, value, 3000 * NS)
+    with pytest.raises(measure.MeasureError):
+        measure.running_mean(time, value[:-1], 80 * NS)

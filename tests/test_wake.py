@@ -31,7 +31,9 @@ def wake_table(first_signal=140.0, settled_signal=139.5, dac_tau=200 * NS, bump=
         table["v(run_d)"].append(run)
         table["v(comp)"].append(comp)
         table["v(xk.aout)"].append(0.5 + 0.05 * math.exp(-after / (100 * NS)))
-        table["v(xk.xramp.vgd)"].append(1.0 + 0.01 * math.exp(-after / dac_tau))
+        # the row's own start kicks the gate; that belongs to the row, not the wake
+        kick = 0.5e-3 if t > 2.45 * US else 0.0
+        table["v(xk.xramp.vgd)"].append(1.0 + 0.01 * math.exp(-after / dac_tau) + kick)
         ramp = 0.0
         if 10.7 * US <= t < 10.7 * US + 2560 * NS:
             ramp = (t - 10.7 * US) / (10 * NS) * 3.9e-3
@@ -43,8 +45,12 @@ def wake_table(first_signal=140.0, settled_signal=139.5, dac_tau=200 * NS, bump=
 
 def test_wake_figures_known_answers():
     figures = wake.figures(wake_table(), 1.2)
-    assert figures["aout_settle_us"] == pytest.approx(0.1 * math.log(0.05 / 1.95e-3), rel=0.02)
-    assert figures["dac_settle_us"] == pytest.approx(0.2 * math.log(0.01 / wake.DAC_WINDOW), rel=0.02)
+    assert figures["aout_settle_us"] == pytest.approx(0.1 * math.log(0.05 / 1.95e-3), rel=0.01)
+    # the gate is judged on its mean over an sck period, which lags the exponential
+    # and is judged against its value at the row start, 1.4 us after the wake
+    lag = (0.2 / 0.08) * (math.exp(0.08 / 0.2) - 1)
+    left = 0.01 * lag * math.exp(-1.4 / 0.2)
+    assert figures["dac_settle_us"] == pytest.approx(0.2 * math.log(0.01 * lag / (wake.DAC_WINDOW + left)), rel=0.01)
     assert figures["time_us"] == pytest.approx(figures["dac_settle_us"])
     assert figures["first_row_error_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert figures["ramp_deviation_lsb"] == pytest.approx(0.2e-3 / (1 / 256), rel=0.1)
