@@ -9,10 +9,12 @@ try:
     supply = frame.supply_from_env()
     table = measure.read_table(frame.data_path("power.dat"))
     row = frame.row_crossings(table, 4, supply)
-    code = frame.read_codes(table, 1, supply)[0]
+    (code, clip), = frame.read_rows(table, 1, supply)
 except measure.MeasureError as error:
     sys.exit(f"post_power: {error}")
 
 print(f"reset_count_x16 = {max(row['reset']):.3f}")
+print(f"reset_count_x16_min = {min(row['reset']):.3f}")
 print(f"dark_offset_x16_lsb = {row['offset_lsb']:.4f}")
 print(f"dark_code_x16_m4 = {code}")
+print(f"dark_clip_x16_m4 = {clip}")

@@ -53,7 +53,9 @@ def ramp_counts(time, run, comp, level, period=PERIOD, cut=False):
     drives them. The comparator's first rising edge while run is high counts;
     the logic's count window is shifted by its synchroniser's latency, so it
     sees exactly those crossings. A ramp with no crossing gives None. With cut,
-    the simulation may end inside the last ramp once its crossing is in.
+    the simulation may end inside the last ramp once its crossing is in. A
+    ramp whose comparator is already high when it starts crossed at or before
+    its start and counts 0, as the logic's clip does.
     """
     starts = crossings(time, run, level, rising=True)
     stops = crossings(time, run, level, rising=False)
@@ -65,11 +67,30 @@ def ramp_counts(time, run, comp, level, period=PERIOD, cut=False):
         if stop is None and not (cut and last):
             raise MeasureError(f"ramp from {start:.4g} s never ends")
         end = time[-1] if stop is None else stop
+        if value_at(time, comp, start) > level:
+            counts.append(0.0)
+            continue
         first = next((t for t in rises if start <= t <= end), None)
         if first is None and stop is None:
             raise MeasureError(f"the simulation ends inside the ramp from {start:.4g} s before its crossing")
         counts.append(None if first is None else (first - start) / period)
     return counts
+
+
+def value_at(time, value, at):
+    """Linear interpolation of a waveform at one time inside it."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4g} s lies outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return value[high]
+    return value[low] + (value[high] - value[low]) * (at - time[low]) / (time[high] - time[low])
 
 
 def cds_offset(reset_counts, signal_counts):

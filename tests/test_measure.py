@@ -225,3 +225,14 @@ def test_running_mean_removes_a_ripple_of_its_period():
         measure.running_mean(time, value, 3000 * NS)
     with pytest.raises(measure.MeasureError):
         measure.running_mean(time, value[:-1], 80 * NS)
+
+
+def test_ramp_counts_comparator_high_at_the_start_counts_zero():
+    time, run, comp = ramp_waveform([100 * NS, 1000 * NS], 64, [12.0, 20.0])
+    # the comparator stays high from before the second ramp starts
+    comp = [1.0 if 900 * NS <= t <= 1000 * NS + 640 * NS else c for t, c in zip(time, comp)]
+    counts = measure.ramp_counts(time, run, comp, 0.5)
+    assert counts == [pytest.approx(12.0, abs=1e-6), 0.0]
+    assert measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 2.0) == pytest.approx(4.0)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1.0], [0.0, 1.0], 2.0)

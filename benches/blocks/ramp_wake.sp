@@ -1,6 +1,8 @@
 Bias and ramp generator: DAC current after power-on and after a wake
 * The DAC's current is read in Vramp with the ramp held at 0.5 V and run high.
 * settle is high for 2 us after power-on and until 1.0 us after pd falls.
+* The kit's MOS models stall on the pd edge without the tighter reltol.
+.option reltol=1e-4 abstol=1e-13
 
 * supplies
 Vdd vdda 0 PWL(0 0 200n {vdd})
@@ -51,7 +53,6 @@ XCcp vcasp 0 cparasitic c=0.2p
 
 .control
 set num_threads=1
-option klu
 save i(Vramp)
 tran 1n 22u 0 2n
 meas tran before avg i(Vramp) from=13.04u to=14u
