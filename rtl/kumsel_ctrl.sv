@@ -269,8 +269,12 @@ module kumsel_ctrl #(
       ramp_hold_q <= 1'b1;
       ramp_rst_q  <= 1'b1;
     end else begin
-      rs_o        <= !test_q && phase_q != Idle && phase_q != Result;
-      rs_test_o   <= test_q && phase_q != Idle && phase_q != Result;
+      // A pixel stays selected between rows, so the column never collapses
+      // to vss and kicks the column load's filtered gate when the next row
+      // selects it again. Idle selects the configured pixel, which the next
+      // row takes at its start.
+      rs_o        <= phase_q == Idle ? !cfg_test_q : !test_q;
+      rs_test_o   <= phase_q == Idle ? cfg_test_q : test_q;
       rst_o       <= phase_q == Reset && cycle_q < 9'(PixelRstCycles);
       // tx also opens with rst at the start of the row to empty the photodiode
       tx_o        <= (phase_q == Reset && cycle_q < 9'(PdResetCycles))

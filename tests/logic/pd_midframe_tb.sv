@@ -52,7 +52,7 @@ module pd_midframe_tb;
     @(negedge clk) start = 1'b1;
     @(negedge clk) start = 1'b0;
     repeat (20) @(posedge clk);
-    check(!rs && !amp_rst_n && !az_n && !run, "no row started before the wake counter ends");
+    check(!rst && !amp_rst_n && !az_n && !run, "no row started before the wake counter ends");
     check(!done, "no stale result after power-down");
 
     wait (ready);

@@ -84,6 +84,7 @@ module sequence_tb;
     // power-down, then starts while the wake counter runs
     #3 pd = 1'b1;
     #1 check(settle && !ready, "settle high at once in power-down");
+    check(!rs && !rs_test, "no pixel selected in power-down");
     #300 pd = 1'b0;
     wake_cycles = 0;
     fork
@@ -102,7 +103,8 @@ module sequence_tb;
       end
     join
     check(!ready, $sformatf("not ready %0d cycles after pd falls", MinWakeCycles - 5));
-    check(!rs && !run && !amp_rst_n, "starts during the wake counter refused");
+    check(!rst && !run && !amp_rst_n, "starts during the wake counter refused");
+    check(rs && !rs_test, "the configured pixel stays selected while idle");
     repeat (MaxWakeCycles - MinWakeCycles + 5) @(posedge clk);
     check(ready, $sformatf("ready %0d cycles after pd falls", MaxWakeCycles));
     pulse_start();
