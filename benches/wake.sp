@@ -20,18 +20,15 @@ Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} 
 .include benches/photodiode.sp
 Xpd fd_in tx_d dark 0 photodiode
 
-* test pixel: steps down at the row's second tx pulse (the transfer) and
-* returns when rs_test falls, whenever the row started
-Arow [tx_d rs_test_d] [dtx drs] row_in
+* test pixel: steps down at the row's transfer pulse (tx while rst is low) and
+* returns when the next row resets its pixel, whenever the row started
+Arow [tx_d rst_d] [dtx drst] row_in
 .model row_in adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
-Aidle drs drs_n row_not
-.model row_not d_inverter
 Ahigh dhigh row_high
 .model row_high d_pullup
-Afirst dhigh dtx NULL drs_n dfirst dfirst_n row_ff
-Asecond dfirst dtx NULL drs_n dsecond dsecond_n row_ff
+Atransfer dhigh dtx NULL drst dstep dstep_n row_ff
 .model row_ff d_dff
-Astep [dsecond] [step] row_out
+Astep [dstep] [step] row_out
 .model row_out dac_bridge out_low=0 out_high=1 t_rise=20n t_fall=20n
 Bvt vtest_src 0 V = {v_reset} - {v_step}*v(step)
 Rvt vtest_src vtest 1k
@@ -40,11 +37,11 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
-save v(pd) v(rs_test_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
+save v(pd) v(rst_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
 * the second row ends near 25.1 us
 tran 1n 25.3u 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(pd) v(rs_test_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
+wrdata wake.dat v(pd) v(rst_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
 .endc
 .end

@@ -12,7 +12,7 @@ SCK_PERIOD = 80e-9       # the DAC gate carries the reference's ripple at this p
 
 
 def figures(table, supply):
-    for name in ("time", "v(pd)", "v(rs_test_d)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)"):
+    for name in ("time", "v(pd)", "v(rst_d)", "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)"):
         if name not in table:
             raise measure.MeasureError(f"the waveform has no column {name}")
     time = table["time"]
@@ -21,7 +21,8 @@ def figures(table, supply):
     if len(falls) != 1:
         raise measure.MeasureError(f"expected one fall of pd, found {len(falls)}")
     wake_at = falls[0]
-    rows = [t for t in measure.crossings(time, table["v(rs_test_d)"], level) if t > wake_at]
+    # a row starts with its pixel reset; the pixel stays selected between rows
+    rows = [t for t in measure.crossings(time, table["v(rst_d)"], level) if t > wake_at]
     ramps = [t for t in measure.crossings(time, table["v(run_d)"], level) if t > wake_at]
     if not rows or not ramps:
         raise measure.MeasureError("no row after the wake")

@@ -19,7 +19,7 @@ def ramp_level(t, ramps):
 def wake_table(first_signal=140.0, settled_signal=139.5, dac_tau=200 * NS, bump=0.2e-3):
     rows = [(2.5 * US, 12, 5), (2.7 * US, 64, 12), (3.5 * US, 256, first_signal),
             (9.7 * US, 12, 5), (9.9 * US, 64, 12), (10.7 * US, 256, settled_signal)]
-    table = {name: [] for name in ("time", "v(pd)", "v(rs_test_d)", "v(run_d)", "v(comp)",
+    table = {name: [] for name in ("time", "v(pd)", "v(rst_d)", "v(run_d)", "v(comp)",
                                    "v(xk.aout)", "v(xk.ramp)", "v(xk.xramp.vgd)")}
     for k in range(14000):
         t = k * NS
@@ -27,7 +27,7 @@ def wake_table(first_signal=140.0, settled_signal=139.5, dac_tau=200 * NS, bump=
         after = max(0.0, t - 1 * US)
         table["time"].append(t)
         table["v(pd)"].append(1.2 if t < 1 * US else 0.0)
-        table["v(rs_test_d)"].append(1.2 if 2.4 * US <= t < 9.0 * US or t >= 9.6 * US else 0.0)
+        table["v(rst_d)"].append(1.2 if 2.4 * US <= t < 2.9 * US or 9.6 * US <= t < 10.1 * US else 0.0)
         table["v(run_d)"].append(run)
         table["v(comp)"].append(comp)
         table["v(xk.aout)"].append(0.5 + 0.05 * math.exp(-after / (100 * NS)))
