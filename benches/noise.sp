@@ -24,7 +24,7 @@ Vsettle settle 0 0
 Xbias vdda 0 pd ibias_amp ibias_cmp ibias_ramp ibias_load vcasn vcasp bias
 Rramp ibias_ramp 0 100k
 Xpix vdda 0 col hi 0 0 fd_in pixel
-Xload vdda 0 pd settle col ibias_load column_load
+Xload vdda 0 pd settle 0 col ibias_load column_load
 Xamp vdda 0 pd col aout 0 0 hi ibias_amp vcasn vcasp colamp
 Xcmp vdda vddd 0 pd aout ramp 0 comp ibias_cmp comparator
 Vramp ramp 0 0.05

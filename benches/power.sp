@@ -27,12 +27,12 @@ Rvt vtest_src vtest 1k
 set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
-save i(vdda) i(vddd) v(vdda) v(vddd) v(rs_d) v(run_d) v(comp) v(done) v(clip)
+save i(vdda) i(vddd) v(vdda) v(vddd) v(rst_d) v(run_d) v(comp) v(done) v(clip)
 + v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * the row runs from about 11.6 to 28.6 us, power-down comes at 28.9 us
 tran 1n 32.3u 0 10n
 let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
-meas tran row_start when v(rs_d)=0.6 rise=1
+meas tran row_start when v(rst_d)=0.6 rise=1
 meas tran frame_end when v(done)=0.6 rise=1
 meas tran p_active avg power from=row_start to=frame_end
 meas tran ia avg i(vdda) from=row_start to=frame_end

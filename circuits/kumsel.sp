@@ -49,7 +49,7 @@ XClump4 ramp vss cap_cmim w=40.82u l=40.82u
 * the column
 Xpix vdda vss col rs rst tx fd_in pixel
 Xtest vdda vss col rs_test vtest test_pixel
-Xload vdda vss pd settle col ibias_load column_load
+Xload vdda vss pd settle amp_rst col ibias_load column_load
 Xamp vdda vss pd col aout amp_rst g4 g16 ibias_amp vcasn vcasp colamp
 Xcmp vdda vddd vss pd aout ramp az comp ibias_cmp comparator
 

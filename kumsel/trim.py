@@ -131,7 +131,7 @@ class Corner:
             "Vrs rs 0 {vdd}",
             "Vg vtest 0 2.2",
             "Xbias vdda 0 pd ibias_amp ibias_cmp ibias_ramp ibias_load vcasn vcasp bias",
-            "Xload vdda 0 pd 0 col ibias_load column_load",
+            "Xload vdda 0 pd 0 0 col ibias_load column_load",
             "Xtest vdda 0 col rs vtest test_pixel",
             ".control", "set num_threads=1",
             f"dc Vg {V_RESET - 1.5} {V_RESET + 0.1} 0.01",

@@ -27,7 +27,7 @@ Vrst0 rs_test 0 0
 Vvt vtest 0 2.2
 Ilight 0 light PWL(0 0 4.5u 0 4.501u {electrons*1.602177e-19/100n} 4.6u {electrons*1.602177e-19/100n} 4.601u 0 8.7u 0 8.701u {electrons*1.602177e-19/100n} 8.8u {electrons*1.602177e-19/100n} 8.801u 0)
 
-Xload vdda 0 pd settle col load column_load
+Xload vdda 0 pd settle 0 col load column_load
 Xpix vdda 0 col rs rst tx fd_in pixel
 Xtest vdda 0 col rs_test vtest test_pixel
 Xpd fd_in tx_d light 0 photodiode
