@@ -352,7 +352,11 @@ Review of the changes
        gate settling after settle falls (0.3 to 0.7 LSB at x16).
      - minor
      - The x16, M = 4 dark row of the power bench is the first row after a
-       wake.
+       wake. That row showed the column load's gate kicked through the output
+       device's drain-gate capacitance whenever the column stepped (a select
+       after the column had collapsed, a pixel reset), recovering over the
+       filter's 22 us through the row: the pixel now stays selected between
+       rows, and the filter is bypassed while the amplifier is reset.
      - Project row dark_code_x16_m4 (power, every corner).
    * - D9
      - A transistor-level logic netlist over an M = 4 frame takes about an

@@ -20,4 +20,10 @@ vdda as the column rose, where the NMOS reset can no longer pull it down.
 **Fix.** The logic keeps the configured pixel selected whenever it is out of
 power-down, so the column only follows its pixel. After power-on and after a
 wake the select comes while settle is high, with the filter bypassed.
-`tests/logic/sequence_tb.sv` checks the select in idle and in power-down.
+`tests/logic/sequence_tb.sv` checks the select in idle and in power-down. That
+halved the x1 dark offset (-0.24 LSB), but the x16 row still lost 2.3 counts a
+ramp at tt: each row's pixel reset steps the column too. The load's filter is
+now also bypassed while the amplifier is reset, so that step settles before
+amp_rst is released, and the noise sampled when the bypass opens is common to
+both samples of the row. conv at tt then read +0.16 LSB (`signoff sim`,
+schematic, 2026-12-22).
