@@ -11,16 +11,16 @@ is built; the other columns are a lumped 10 pF of cap_cmim on the ramp.
 ```
    pixel (fd_in: bench photodiode)    test_pixel (vtest from the bench)
             \__________ col _____________/
-                         |  column_load (cascoded 5 uA sink)
+                         |  column_load (self-cascode 5 uA sink, gate filtered)
                    Cin = 16 Cu
                          |
      colamp (cascoded CS, Cf = 16 / 4 / 1 Cu, amp_rst) ---- aout
                                                               |
-   rampgen --- ramp (own 2 pF + 10 pF lump) ---> comparator (two stages, auto-zeroed,
-   (f Csc Vref reference, 6-bit DAC)               output stage on vddd) --- comp
-                                                                               |
+   rampgen --- ramp (own 2 pF + 10 pF lump) ---> comparator (PMOS pair, two stages,
+   (f Csc Vref reference, filtered                 auto-zeroed, output on vddd) --- comp
+    DAC gate, 6-bit DAC)                                                             |
    bias (beta multiplier on rsil)      kumsel_ctrl (SystemVerilog): sequencer, BWI counter,
-   feeds every block                   M, gain, trim, sck divider, power-down -> code[11:0]
+   feeds every block                   M, gain, trim, sck divider, power-down, settle -> code[11:0]
         every control line: kit sg13g2 buffer or inverter, then level_up to vdda
         clock entry: sg13g2_nor2b_1 (clk and not pd)
 ```
@@ -32,50 +32,92 @@ is built; the other columns are a lumped 10 pF of cap_cmim on the ramp.
 | temperature | 27 C | -20 to 85 C |
 
 Full scale at x1 is 1.0 V at the amplifier output, so one LSB is 3.9 mV at
-M = 1. The reset crossing sits about 17 counts into the ramp (16.7 to 17.3 in
-the sign-off run below), which leaves 256 - Nr codes for the signal.
+M = 1. The reset crossing sits about 17 counts into the ramp at x1 and 19 at
+x16, which leaves 256 - Nr codes for the signal.
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet), from
-`signoff run signoff/kumsel.toml` inside `.ci/run` in a clean clone,
-2026-12-21. Sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, res and
-cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap bcs, vddd 1.32 V).
+Every figure below is from the schematic (nothing is drawn yet), from the
+`signoff run signoff/kumsel.toml` inside `.ci/run` in a clean clone of
+commit 0ea3b19, 2026-12-22. Sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V,
+-20 C, res and cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap bcs,
+vddd 1.32 V). The margin is to the nearest limit at the worst corner. Rows
+marked as the project's are not in the specification; they are the project's
+own checks in `signoff/kumsel.toml`.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| cms_modes | worst ratio error over M = 2 and 4, x16 mid-scale | at most 1 % | 0.90 % (codes 111, 222, 448) | not run (tt only) | not run (tt only) |
+| inl_mid | 50 % code against the line through the 10 % and 90 % codes, test pixel, trimmed | within 2 LSB (extracted core) | -0.5 LSB | 0.0 LSB | 0.5 LSB |
 | gain_error_x1 | trimmed 10-to-90 % span against 204.8 codes, x1 | within 2 % | -0.88 % | -0.39 % | +0.10 % |
-| gain_error_x16 | the same at x16, same trim | within 2.5 % | -1.37 % | -0.88 % | -0.88 % |
-| inl_mid | 50 % code against the line through the 10 % and 90 % codes | within 2 LSB (extracted core) | 1.5 LSB | 1.0 LSB | 0.5 LSB |
-| noise_x16 | .noise at x16, 10 kHz to 50 MHz, at the column | at most 200 uVrms | 147.7 uVrms, 3.97 e- | not run (tt only) | not run (tt only) |
-| offset_sigma | dark offset from crossing times, 30 mismatch samples | at most 0.5 LSB sigma | 0.143 LSB (mean -0.28) | not run (tt only) | not run (tt only) |
-| reset_window | reset crossing, dark, M = 1, x1 | 8 to 56 counts | 17.0 | 17.3 | 16.7 |
-| wake | pd released to aout within 1.95 mV at x1 | at most 2 us | 0.41 us | 0.39 us | 0.43 us |
-| bias_startup | supplies from zero to bias within 1 % | at most 2 us | 1.18 us | 1.21 us | 1.09 us |
-| power_active | both supplies over an M = 4 frame, logic excluded | at most 1 mW | 0.363 mW | not run (tt only) | not run (tt only) |
-| powerdown_current | both supplies in power-down, clock running, logic excluded | at most 2 uA | not run (fast only) | not run (fast only) | 0.74 uA |
-| phase_margin_x1 | amplifier loop at x1 with its loads | at least 55 deg (extracted) | 67.6 deg | 67.1 deg | 68.3 deg |
-| phase_margin_autozero | worst comparator stage in its auto-zero loop | at least 45 deg | 89.3 deg | 74.3 deg | 89.6 deg |
-| phase_margin_ramp_ref | ramp reference loop, switched capacitor averaged | at least 45 deg | 60.1 deg | 60.3 deg | 59.7 deg |
+| gain_error_x16 | the same at x16, same trim | within 2.5 % | -0.88 % | -0.39 % | -0.88 % |
+| noise_x16 | .noise at x16, 10 kHz to 50 MHz, at the column, comparator converting | at most 200 uVrms | 97.7 uVrms, 2.42 e- | not run (tt only) | not run (tt only) |
+| wake | pd released to aout within 1.95 mV and the DAC gate within 0.2 % of current, up to the first row | at most 2 us | 0.37 us | 0.35 us | 1.04 us |
+| bias_startup | supplies from zero to bias within 1 %, final current within 20 % of 5 uA | at most 2 us | 1.18 us | 1.28 us | 1.22 us |
+| offset_sigma | dark offset from crossing times, 30 mismatch samples, x1 | at most 0.5 LSB sigma | 0.025 LSB over 29 of 30 samples (mean +0.155); sample 14 stopped, pending | not run (tt only) | not run (tt only) |
+| reset_window | reset crossing, dark, M = 1, x1 | 8 to 56 counts | 16.9 | 17.9 | 16.0 |
+| cms_modes | worst ratio error over M = 2 and 4, x16 mid-scale | at most 1 % | not known yet: the bench was still running when this table was written | not run (tt only) | not run (tt only) |
+| phase_margin_x1 | amplifier loop at x1 with its loads | at least 55 deg (extracted) | 67.5 deg | 67.0 deg | 68.1 deg |
+| phase_margin_autozero | worst comparator stage in its auto-zero loop | at least 45 deg | 86.4 deg | 86.0 deg | 87.2 deg |
+| phase_margin_ramp_ref | ramp reference loop, switched capacitor averaged, closed-loop operating point | at least 45 deg | 67.4 deg | 67.4 deg | 67.2 deg |
+| power_active | both supplies over an M = 4 frame, logic included | at most 1 mW | pending: 0.400 mW without the logic | not run (tt only) | not run (tt only) |
+| powerdown_current | both supplies in power-down, clock running, logic included | at most 2 uA | not run (fast only) | not run (fast only) | pending: 0.75 uA without the logic, whose netlist leaks 3.24 uA |
+| first_row_error (project) | first row after a wake against a settled row, mid-scale, x1 | within 0.5 LSB | +0.09 LSB | +0.10 LSB | +0.10 LSB |
+| ramp_deviation (project) | worst deviation of a signal ramp from its line | within 0.1 LSB | -0.027 LSB | +0.027 LSB | -0.027 LSB |
+| noise_cds (project) | the same spectrum weighted by the CDS | at most 200 uVrms | 128.0 uVrms | not run (tt only) | not run (tt only) |
+| reset_window_x16 (project) | latest and earliest reset crossing, dark x16 M = 4 row after a wake | 8 to 24 counts | 19.43 to 19.45 | 20.00 to 20.04 | 19.01 to 19.04 |
+| dark_code_x16_m4 (project) | counted code of that row | within 2 codes | 16 (pending) | 12 (pending) | 4 (pending) |
+| pixel_transfer_span (project) | real pixel by charge, trimmed, 10-to-90 % span | within 2 % | -1.4 % | -7.2 % (pending) | +7.9 % (pending) |
+| pixel_transfer_inl (project) | real pixel, 50 % code against the line | within 2 LSB | 7.0 LSB (pending) | 5.0 LSB (pending) | 2.5 LSB (pending) |
 | model_*, logic_*, flow_* | the model, the logic's bench and its flow | see the limits file | not built | not built | not built |
 
-cms_modes is met with little margin: the M = 4 result is 448 against four
-times the M = 1 result of 111. Where the extra codes come from is not traced
-yet.
 Other figures of the same run: amplifier A0 83.0, 83.2 and 81.0 dB; trim codes
-22, 33 and 12, from mid-code slopes of 1.084, 0.994 and 1.191 of target (the
-trim can reach 0.96 to 1.344); conversion gain 44.6 uV/e- at the floating
-diffusion (3.59 fF) with a follower gain of 0.835; dark offset of a single
-nominal run -0.23, -0.80 and -0.07 LSB. The power figures hold the analog, the
-kit buffers, the level shifters and the clock gate: the logic runs in d_cosim
-and draws no current there, so its own share is still to be added (listed in
-`signoff/pending`). inl_mid and phase_margin_x1 are specified on the extracted
-amplifier and comparator, which are not drawn yet; their schematic figures
-stand until then.
+24, 35 and 13 from mid-code slopes of 1.072, 0.975 and 1.177 of target (the
+trim reaches 0.96 to 1.344; slow is close to its floor); the real pixel's
+follower gain 0.852, 0.847 and 0.855; conversion gain at the floating
+diffusion 47.7 uV/e- in `.noise` (3.36 fF, tx off) and 45.2 uV/e- through the
+bench photodiode in a later row (column block bench). The power figures hold
+the analog, the kit buffers, the level shifters and the clock gate: the logic
+runs in d_cosim and draws no current there, so the rows stand pending.
+inl_mid and phase_margin_x1 are specified on the extracted amplifier and
+comparator, which are not drawn yet; their schematic figures stand until then.
+The dark x16 row's reset and signal crossings are each steady within
+0.02 count over the four ramps; its code is the transfer gate's feedthrough.
 
 `signoff/pending` lists every row and part that is not met or not built, with
 its reason. CI prints it.
+
+## The real pixel's swing
+
+A soft-reset NMOS pixel cannot take the column a full volt below its reset
+level at the low supply. The floating diffusion resets to about vdda minus one
+body-affected threshold, and the column sits one follower Vgs below that.
+Usable swing at the column, where the follower's incremental gain is within
+1 % of its trend and the load is saturated (column block bench, schematic):
+
+| corner | FD after reset | column after reset | usable swing |
+|---|---|---|---|
+| tt | 2.40 V | 1.48 V | 1.27 V |
+| slow | 2.03 V | 1.09 V | 0.91 V |
+| fast | 2.78 V | 1.89 V | 1.63 V |
+
+The test pixel, whose gate the bench drives, carries the trim's 10, 50 and 90 %
+levels from a 2.2 V reset level; its load stays saturated at the 90 % point at
+every corner (column 0.48 V at slow).
+
+## Things no row covers
+
+- The ramp slope follows vdda one for one after the trim (the reference is
+  f Csc times a fraction of vdda), so a change of supply needs a new trim.
+- The specification's lump of other columns is a linear 10 pF. Real
+  comparators load the ramp with 82 to 100 fF each in auto-zero and about
+  40 fF while converting, which a shared ramp buffer will have to drive.
+- ngspice has no periodic noise analysis and its devices are silent in
+  transient, so both noise figures are estimates from `.noise`: the plain
+  integral that the specification names, and beside it the same spectrum
+  weighted by |2 sin(pi f T)|^2 for the CDS (T = 2.32 us at M = 1).
+- After power-on the ramp reference settles from cold in 6.0 to 8.6 us, so
+  the logic is ready 800 cycles after power-on reset, against 150 after a
+  wake.
 
 ## Running it
 
@@ -83,51 +125,68 @@ The project needs `signoff`, the project's sign-off command, installed on the
 machine. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything failing is on the pending list. The design
 also needs ngspice 45 with its d_cosim and Icarus libraries, Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with pytest.
+Yosys with read_slang, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and
+Python 3 with pytest (CI takes the distribution's python3-pytest).
 
 On a fresh machine, from a clone:
 
 ```
-make frame      # builds the RTL and converts one typical dark frame on the whole column, printing its codes
-.ci/run         # installs what CI uses, then make check: RTL build, pytest, signoff run signoff/kumsel.toml
+make frame      # builds the RTL and converts one typical dark row on the whole column
+make synth      # maps the control logic to sg13g2 cells (build/synth/)
+make crossings  # each block's shortest bench at the crossings, once, into doc/crossings.md
+.ci/run         # installs what CI uses, then make check: RTL and netlist, pytest, signoff run on every configuration
 ```
 
-`make check` is the test command that CI calls. On 8 cores the whole of
-`.ci/run` took 53 minutes, 50 of them in the sign-off's spec check (2994 s).
-The longest single bench is cms: three rows at M = 1, 2 and 4 in one 35.6 us
-transient, about 30 minutes of CPU on one thread. One M = 1 frame takes 437 s
-of CPU alone and 7 to 8 minutes under CI's load, against the 60 s planned, so
-CI runs past its 30-minute aim (listed in `signoff/pending`).
+`make check` is the test command that CI calls. It runs `signoff run` on
+`signoff/kumsel.toml` (kind models: every row of the specification and the
+project's own rows), `signoff/kumsel_colamp.toml` and
+`signoff/kumsel_comparator.toml` (kind analog: the drawn blocks, whose layouts
+do not exist yet). The run above took more than 96 minutes on 8 cores, against
+the 75-minute limit and the 30-minute aim: its cms bench, which signoff starts
+after the 30 mismatch samples of conv, was still running then. Every
+whole-column bench waits 8 us after power-on for the ramp reference, which is
+the largest share (listed in `signoff/pending`).
 
 ## How the column converts
 
-The logic runs at 100 MHz from the bench clock. A row at M = 1 takes 590
-cycles, at M = 4 1646.
+The logic runs at 100 MHz from the bench clock. A row at M = 1 takes 641
+cycles, at M = 2 993 and at M = 4 1697.
 
 | phase | cycles | what happens |
 |---|---|---|
-| reset | 100 | rs, rst, amp_rst, az high, ramp held at vss; tx opens for the first 40 to empty the photodiode; rst falls 10 cycles before the end |
+| reset | 100 | rs, rst, amp_rst, az high, ramp held at vss; tx opens for the first 40 to empty the photodiode; rst falls at cycle 50, so the column settles for 0.63 us before amp_rst is released |
 | pre-run | 12 | the ramp runs 12 counts from vss |
 | hold | 8 | the ramp holds; amp_rst falls at +1, az at +6 |
 | return | 16 | the ramp is shorted to vss |
 | reset conversions | M x (64 + 16) | the ramp runs 64 counts and the counter counts until the first crossing, then the ramp returns |
 | invert | 1 | every counter bit is inverted |
-| transfer | 100 | tx pulses for 40 cycles, column and amplifier settle |
+| transfer | 151 | tx pulses from cycle 10 for 40 cycles, then 101 cycles for column and amplifier to settle; 151 puts the signal ramps on the reset ramps' sck phase |
 | signal conversions | M x (256 + 16) | as above, 256 counts each |
 | result | 1 | code = sign-extended counter + 1 (12-bit signed), clip flag, done |
 
 The comparator is auto-zeroed with the ramp 12 counts above vss, so a reset
-ramp starting at vss crosses near count 12 whatever the slope. The count window
-opens and closes two cycles late, matching the synchroniser. A ramp without a
-crossing, or one that crosses in its first counted cycle, sets clip.
+ramp starting at vss crosses near count 12 plus the comparator's delay
+(40 to 59 ns) whatever the slope. The count window opens and closes two cycles
+late, matching the synchroniser, so the logic counts exactly the crossings
+that happen while run is high. A ramp without a crossing, or one that crosses
+in its first counted cycle, sets clip. M, gain, trim and the pixel select are
+taken from the configuration registers when a row starts, and the sck divider
+restarts then, so every row sees the same sck phase on every ramp.
 
-Power-down (pd high) stops the clock at the macro's input with one kit gate,
-powers down every analog branch, and resets the sequencer and the wake counter
-(not the configuration) into a state with amp_rst and az asserted. After pd
-falls, the reset is released through two flops, and a start is taken only
-after the 200-cycle wake counter. The reset-type controls (amp_rst, az, hold,
-ramp_rst) leave the logic active low, so an all-zero logic word holds the
-analog in reset.
+## Power-down and wake
+
+Power-down (pd high) stops the clock at the macro's input with one kit gate
+and cuts every analog branch with a switch between drain and gate line, so the
+bias lines, the ramp reference's loop nodes and the DAC's gate keep their
+charge. The sequencer and the wake counter (not the configuration) are reset
+into a state with amp_rst, az and settle asserted. After pd falls the reset is
+released through two flops, settle falls 100 cycles later and ready rises at
+150 cycles; a start before ready is refused. While settle is high the DAC runs
+on its held, filtered gate while the reference loop recovers, and the column
+load's gate filter is bypassed. After power-on reset the same sequence takes
+200 and 800 cycles, because the reference then starts from cold. The
+reset-type controls (amp_rst, az, hold, ramp_rst) leave the logic active low,
+so an all-zero logic word holds the analog in reset.
 
 ## Ports of the logic
 
@@ -136,9 +195,9 @@ analog in reset.
 | clk_i | 1 | in | gated 100 MHz clock |
 | rst_ni | 1 | in | power-on reset |
 | pd_i | 1 | in | power-down, asynchronous |
-| start_i | 1 | in | start a row (taken when idle and woken) |
+| start_i | 1 | in | start a row (taken when idle and ready) |
 | comp_i | 1 | in | comparator, synchronised inside |
-| cfg_load_i | 1 | in | load the configuration below |
+| cfg_load_i | 1 | in | load the configuration below; a row takes it at its start |
 | cfg_m_i | 2 | in | 0: M = 1, 1: M = 2, 2: M = 4 |
 | cfg_gain_i | 2 | in | 0: x1, 1: x4, 2: x16 |
 | cfg_trim_i | 6 | in | ramp trim code, 32 after reset |
@@ -149,7 +208,9 @@ analog in reset.
 | ramp_run_o, ramp_hold_no, ramp_rst_no | 1 each | out | ramp steering (hold and reset active low) |
 | sck_o | 1 | out | 12.5 MHz ramp reference clock |
 | trim_o | 6 | out | ramp trim |
-| ready_o, done_o, clip_o | 1 each | out | woken, result valid (one cycle), clipped |
+| settle_o | 1 | out | bias filter bypass and held DAC gate, high after power-on and a wake |
+| ready_o | 1 | out | woken; a start is taken |
+| done_o, clip_o | 1 each | out | result valid (one cycle), clipped |
 | code_o | 12 | out | M(Ns - Nr), two's complement |
 
 ## Trim
@@ -159,8 +220,11 @@ measures the test pixel's follower, converts its 10 % and 90 % levels at x1 and
 M = 1 with trim code 32, sets the code that brings their span to 204.8 codes,
 and converts the pair again. The x16 pair and the 50 % level then give the
 gain errors and the 50 % code's distance from the line through the other two.
-A missing frame, a bit read between the rails, a clipped frame or a code
-outside 0 to 63 stops it with an error.
+With the same code it converts the real pixel at charges of 10, 50 and 90 % of
+full scale (45 uV/e- at the floating diffusion times the follower's measured
+gain), which gives the real pixel's span and linearity. A missing frame, a bit
+read between the rails, a clipped frame or a code outside 0 to 63 stops it
+with an error.
 
 ## Files
 
@@ -168,8 +232,9 @@ outside 0 to 63 stops it with an error.
 |---|---|
 | `circuits/` | one leaf block a file, and `kumsel.sp` with the levels above and their wire loads |
 | `rtl/` | the control logic and its d_cosim wrapper |
-| `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges) and their post-processing |
-| `kumsel/` | measurements, the trim and the loop bench |
-| `tests/` | pytest cases, directed Icarus benches for the logic, and the code-read cases with their generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and one note for each design failure met |
+| `flow/` | the Yosys script that maps the logic to sg13g2 cells, and the writer of its SPICE netlist |
+| `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges), the bench photodiode and their post-processing; `benches/blocks/` holds the blocks' shortest benches for the crossings |
+| `kumsel/` | measurements, the trim, the loop bench, the wake figures and the crossings runner |
+| `tests/` | pytest cases, directed Icarus benches for the logic, the code-read cases with their generator, and the planted faults |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table, the crossings table and one note for each design failure met |
