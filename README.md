@@ -55,7 +55,7 @@ own checks in `signoff/kumsel.toml`.
 | bias_startup | supplies from zero to bias within 1 %, final current within 20 % of 5 uA | at most 2 us | 1.18 us | 1.28 us | 1.22 us |
 | offset_sigma | dark offset from crossing times, 30 mismatch samples, x1 | at most 0.5 LSB sigma | 0.025 LSB over 29 of 30 samples (mean +0.155); sample 14 stopped, pending | not run (tt only) | not run (tt only) |
 | reset_window | reset crossing, dark, M = 1, x1 | 8 to 56 counts | 16.9 | 17.9 | 16.0 |
-| cms_modes | worst ratio error over M = 2 and 4, x16 mid-scale | at most 1 % | not known yet: the bench was still running when this table was written | not run (tt only) | not run (tt only) |
+| cms_modes | worst ratio error over M = 2 and 4, x16 mid-scale | at most 1 % | 0.00 % (codes 116, 232, 464) | not run (tt only) | not run (tt only) |
 | phase_margin_x1 | amplifier loop at x1 with its loads | at least 55 deg (extracted) | 67.5 deg | 67.0 deg | 68.1 deg |
 | phase_margin_autozero | worst comparator stage in its auto-zero loop | at least 45 deg | 86.4 deg | 86.0 deg | 87.2 deg |
 | phase_margin_ramp_ref | ramp reference loop, switched capacitor averaged, closed-loop operating point | at least 45 deg | 67.4 deg | 67.4 deg | 67.2 deg |
@@ -141,11 +141,14 @@ make crossings  # each block's shortest bench at the crossings, once, into doc/c
 `signoff/kumsel.toml` (kind models: every row of the specification and the
 project's own rows), `signoff/kumsel_colamp.toml` and
 `signoff/kumsel_comparator.toml` (kind analog: the drawn blocks, whose layouts
-do not exist yet). The run above took more than 96 minutes on 8 cores, against
-the 75-minute limit and the 30-minute aim: its cms bench, which signoff starts
-after the 30 mismatch samples of conv, was still running then. Every
-whole-column bench waits 8 us after power-on for the ramp reference, which is
-the largest share (listed in `signoff/pending`).
+do not exist yet). The run above took 97 minutes (5807 s) on 8 cores, against
+the 75-minute limit and the 30-minute aim, and ended SIGNOFF FAIL on four
+items that were not yet on the pending list (offset_sigma's stopped sample,
+dark_code_x16_m4 and the two real-pixel rows), which it now holds. Its longest
+benches are trim (two stages of whole-column decks a corner) and cms, which
+signoff starts after the 30 mismatch samples of conv. Every whole-column bench
+waits 8 us after power-on for the ramp reference, which is the largest share
+(listed in `signoff/pending`).
 
 ## How the column converts
 
