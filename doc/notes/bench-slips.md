@@ -29,3 +29,10 @@ code. The load now comes at 400 ns.
 co-simulated logic stopped: a second transient saw no row start and no
 configuration. The cms deck therefore runs its three rows (M = 1, 2, 4) in one
 transient with its own configuration sources.
+
+**Sharp pd edges.** With pd driven through 50 ohm with a 0.2 ns edge, the tt
+power deck stopped on the first pd rise with 'timestep too small' (cause
+unrecorded), as the bias and ramp reference opened their held branches; the
+same deck with a 2 ns edge ran through. The wake and power decks now give pd
+2 ns edges. One conv mismatch sample (14 of 30) still stops the same way at
+7.8 us in the corners run, so offset_sigma stands pending on 29 samples.
