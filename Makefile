@@ -5,7 +5,7 @@ BUILD  := build
 RTL    := rtl/kumsel_ctrl.sv rtl/kumsel_ctrl_cosim.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl synth test signoff check frame crossings clean
+.PHONY: all rtl synth layout test signoff check frame crossings clean
 
 all: rtl synth
 
@@ -14,6 +14,13 @@ rtl: $(BUILD)/kumsel_ctrl.vvp
 $(BUILD)/kumsel_ctrl.vvp: $(RTL)
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -s kumsel_ctrl_cosim -o $@ $(RTL)
+
+# the drawn blocks, with gdstk and the kit's PCells
+LAYOUT_PYTHON ?= $(PYTHON)
+
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(LAYOUT_PYTHON) layout/draw_core.py
 
 # the control logic mapped to sg13g2 standard cells
 synth: $(BUILD)/synth/kumsel_ctrl.v
@@ -27,17 +34,21 @@ $(BUILD)/synth/kumsel_ctrl.v: rtl/kumsel_ctrl.sv flow/synth.ys
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := signoff/kumsel.toml signoff/kumsel_colamp.toml signoff/kumsel_comparator.toml
+# the drawn blocks first: they take minutes, the whole column over half an hour
+CONFIGS := signoff/kumsel_colamp.toml signoff/kumsel_comparator.toml signoff/kumsel.toml
 
-signoff: rtl synth
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# every configuration runs, and the target fails if any of them failed
+SIGNOFF_ALL = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+signoff: rtl synth layout
+	$(SIGNOFF_ALL)
 
 # what CI runs: build from source, the unit tests, then the whole sign-off
-check: rtl synth
+check: rtl synth layout
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(SIGNOFF_ALL)
 
 # one typical whole-column conversion that prints its codes
 frame: rtl
