@@ -57,6 +57,12 @@ save i(Vramp)
 tran 1n 22u 0 2n
 meas tran before avg i(Vramp) from=13.04u to=14u
 meas tran after avg i(Vramp) from=20.96u to=21.92u
+meas tran on_1p0 avg i(Vramp) from=1u to=1.08u
+meas tran on_1p5 avg i(Vramp) from=1.5u to=1.58u
+meas tran on_2p0 avg i(Vramp) from=2u to=2.08u
+meas tran on_2p5 avg i(Vramp) from=2.5u to=2.58u
+meas tran on_3p0 avg i(Vramp) from=3u to=3.08u
+meas tran on_4p0 avg i(Vramp) from=4u to=4.08u
 meas tran on_6us avg i(Vramp) from=6u to=6.08u
 meas tran on_9us avg i(Vramp) from=9u to=9.08u
 meas tran wake_0p5 avg i(Vramp) from=16.02u to=16.10u
@@ -65,6 +71,12 @@ meas tran wake_1p5 avg i(Vramp) from=17.02u to=17.10u
 meas tran wake_2p0 avg i(Vramp) from=17.52u to=17.60u
 let dac_ua = abs(after)*1e6
 let held_error_pct = 100*(before/after - 1)
+let power_on_1p0us_pct = 100*(on_1p0/before - 1)
+let power_on_1p5us_pct = 100*(on_1p5/before - 1)
+let power_on_2p0us_pct = 100*(on_2p0/before - 1)
+let power_on_2p5us_pct = 100*(on_2p5/before - 1)
+let power_on_3p0us_pct = 100*(on_3p0/before - 1)
+let power_on_4p0us_pct = 100*(on_4p0/before - 1)
 let power_on_6us_pct = 100*(on_6us/before - 1)
 let power_on_9us_pct = 100*(on_9us/before - 1)
 let wake_0p5us_pct = 100*(wake_0p5/after - 1)
@@ -73,6 +85,12 @@ let wake_1p5us_pct = 100*(wake_1p5/after - 1)
 let wake_2p0us_pct = 100*(wake_2p0/after - 1)
 echo "dac_ua = $&dac_ua"
 echo "held_error_pct = $&held_error_pct"
+echo "power_on_1p0us_pct = $&power_on_1p0us_pct"
+echo "power_on_1p5us_pct = $&power_on_1p5us_pct"
+echo "power_on_2p0us_pct = $&power_on_2p0us_pct"
+echo "power_on_2p5us_pct = $&power_on_2p5us_pct"
+echo "power_on_3p0us_pct = $&power_on_3p0us_pct"
+echo "power_on_4p0us_pct = $&power_on_4p0us_pct"
 echo "power_on_6us_pct = $&power_on_6us_pct"
 echo "power_on_9us_pct = $&power_on_9us_pct"
 echo "wake_0p5us_pct = $&wake_0p5us_pct"
