@@ -5,7 +5,7 @@ BUILD  := build
 RTL    := rtl/kumsel_ctrl.sv rtl/kumsel_ctrl_cosim.sv
 STDLIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl synth layout test signoff check frame crossings clean
+.PHONY: all rtl synth layout layout-png test signoff check frame crossings clean
 
 all: rtl synth
 
@@ -21,6 +21,16 @@ LAYOUT_PYTHON ?= $(PYTHON)
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(LAYOUT_PYTHON) layout/draw_core.py
+
+# the committed pictures of the layouts, doc/img/CELL_layout.png
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout-png: layout
+	@mkdir -p doc/img
+	for cell in colamp comparator; do \
+	  KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd gds=$(BUILD)/layout/$$cell.gds -rd out=doc/img/$${cell}_layout.png \
+	    -rd lyp=$(KLAYOUT_TECH)/tech/sg13g2.lyp -r layout/plot_layout.py || exit 1; \
+	done
 
 # the control logic mapped to sg13g2 standard cells
 synth: $(BUILD)/synth/kumsel_ctrl.v

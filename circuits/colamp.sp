@@ -39,38 +39,40 @@ XM3 aout vcasp y y sg13_hv_pmos w=80u l=0.8u ng=16 as=16.7p ad=15.2p ps=96.7u pd
 XM4 y phold vdda vdda sg13_hv_pmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u ; 4x the mirror, 21 uA
 
 * input and feedback capacitors, one instance a unit for its own mismatch draw
-XCIN1 col vin cap_cmim w=5.75u l=5.75u ; Cu about 51 fF
-XCIN2 col vin cap_cmim w=5.75u l=5.75u
-XCIN3 col vin cap_cmim w=5.75u l=5.75u
-XCIN4 col vin cap_cmim w=5.75u l=5.75u
-XCIN5 col vin cap_cmim w=5.75u l=5.75u
-XCIN6 col vin cap_cmim w=5.75u l=5.75u
-XCIN7 col vin cap_cmim w=5.75u l=5.75u
-XCIN8 col vin cap_cmim w=5.75u l=5.75u
-XCIN9 col vin cap_cmim w=5.75u l=5.75u
-XCIN10 col vin cap_cmim w=5.75u l=5.75u
-XCIN11 col vin cap_cmim w=5.75u l=5.75u
-XCIN12 col vin cap_cmim w=5.75u l=5.75u
-XCIN13 col vin cap_cmim w=5.75u l=5.75u
-XCIN14 col vin cap_cmim w=5.75u l=5.75u
-XCIN15 col vin cap_cmim w=5.75u l=5.75u
-XCIN16 col vin cap_cmim w=5.75u l=5.75u
-XCF1 top1 vin cap_cmim w=5.75u l=5.75u
-XCF3_1 top3 vin cap_cmim w=5.75u l=5.75u
-XCF3_2 top3 vin cap_cmim w=5.75u l=5.75u
-XCF3_3 top3 vin cap_cmim w=5.75u l=5.75u
-XCF12_1 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_2 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_3 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_4 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_5 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_6 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_7 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_8 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_9 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_10 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_11 top12 vin cap_cmim w=5.75u l=5.75u
-XCF12_12 top12 vin cap_cmim w=5.75u l=5.75u
+* vin is on the top plates, so the bottom plates' parasitic lands on col and the
+* switch nodes rather than on the virtual ground.
+XCIN1 vin col cap_cmim w=5.75u l=5.75u ; Cu about 51 fF
+XCIN2 vin col cap_cmim w=5.75u l=5.75u
+XCIN3 vin col cap_cmim w=5.75u l=5.75u
+XCIN4 vin col cap_cmim w=5.75u l=5.75u
+XCIN5 vin col cap_cmim w=5.75u l=5.75u
+XCIN6 vin col cap_cmim w=5.75u l=5.75u
+XCIN7 vin col cap_cmim w=5.75u l=5.75u
+XCIN8 vin col cap_cmim w=5.75u l=5.75u
+XCIN9 vin col cap_cmim w=5.75u l=5.75u
+XCIN10 vin col cap_cmim w=5.75u l=5.75u
+XCIN11 vin col cap_cmim w=5.75u l=5.75u
+XCIN12 vin col cap_cmim w=5.75u l=5.75u
+XCIN13 vin col cap_cmim w=5.75u l=5.75u
+XCIN14 vin col cap_cmim w=5.75u l=5.75u
+XCIN15 vin col cap_cmim w=5.75u l=5.75u
+XCIN16 vin col cap_cmim w=5.75u l=5.75u
+XCF1 vin top1 cap_cmim w=5.75u l=5.75u
+XCF3_1 vin top3 cap_cmim w=5.75u l=5.75u
+XCF3_2 vin top3 cap_cmim w=5.75u l=5.75u
+XCF3_3 vin top3 cap_cmim w=5.75u l=5.75u
+XCF12_1 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_2 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_3 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_4 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_5 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_6 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_7 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_8 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_9 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_10 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_11 vin top12 cap_cmim w=5.75u l=5.75u
+XCF12_12 vin top12 cap_cmim w=5.75u l=5.75u
 
 * feedback switches
 * An off PMOS with its gate at vdda leaks about 4 pA/um (GIDL, ff, 85 C) into a

@@ -15,21 +15,23 @@ XMbn ptail ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMbp ptail ptail vdda vdda sg13_hv_pmos w=8u l=2u ng=2 as=1.52p ad=1.36p ps=12.8u pd=6.68u
 XMbpoff ptail pdb vdda vdda sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* input capacitors
-XCramp ramp ramp_in cap_cmim w=7.75u l=7.75u
-XCaout aout aout_in cap_cmim w=7.75u l=7.75u
+* input capacitors, top plate on the floating input node
+XCramp ramp_in ramp cap_cmim w=7.75u l=7.75u
+XCaout aout_in aout cap_cmim w=7.75u l=7.75u
 
 * first stage
 * A PMOS pair gains Vsd as both inputs climb with the ramp, where an NMOS pair
 * auto-zeroed at its own drain level ran into triode near full scale.
 XMtail tail ptail vdda vdda sg13_hv_pmos w=32u l=2u ng=8 as=5.76p ad=5.44p ps=46.7u pd=37.4u ; 20 uA, wide so that 0.3 V of Vsd at the top of the ramp (slow) keeps it saturated
-XMinr mirror ramp_in tail tail sg13_hv_pmos w=16u l=0.5u ng=2 as=3.04p ad=2.72p ps=24.68u pd=16.68u ; own well on the tail, no body effect
-XMina out1 aout_in tail tail sg13_hv_pmos w=16u l=0.5u ng=2 as=3.04p ad=2.72p ps=24.68u pd=16.68u ; short for a small gate load on the input capacitor
-XMldr mirror mirror vss vss sg13_hv_nmos w=12u l=2u ng=2 as=2.28p ad=2.04p ps=16.68u pd=12.68u ; moderate inversion keeps the auto-zero level near 0.8 V
-XMlda out1 mirror vss vss sg13_hv_nmos w=12u l=2u ng=2 as=2.28p ad=2.04p ps=16.68u pd=12.68u
+* The pair and its loads are drawn as four fingers each, interleaved ABBA in one
+* diffusion, so the source and drain figures are each device's share of it.
+XMinr mirror ramp_in tail tail sg13_hv_pmos w=16u l=0.5u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u ; own well on the tail, no body effect
+XMina out1 aout_in tail tail sg13_hv_pmos w=16u l=0.5u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u ; short for a small gate load on the input capacitor
+XMldr mirror mirror vss vss sg13_hv_nmos w=12u l=2u ng=4 as=2.73p ad=2.28p ps=16.82u pd=13.52u ; moderate inversion keeps the auto-zero level near 0.8 V
+XMlda out1 mirror vss vss sg13_hv_nmos w=12u l=2u ng=4 as=2.73p ad=2.28p ps=16.82u pd=13.52u
 * The resistor, not the output resistance of the devices, sets the gain
 * (gm R / 2, 10 to 18) and the pole, so the delay stays the same over the ramp.
-XRgain out1 mirror vss rhigh w=0.5u l=240u ; about 780 kohm
+XRgain out1 mirror vss rhigh w=0.5u l=14.365u b=15 ; about 780 kohm, drawn as 16 legs with the same 240 um of effective length
 XCband out1 vss cap_cmim w=12u l=12u ; band limit for noise, 40 to 60 ns of delay
 
 * first-stage auto-zero
@@ -37,7 +39,7 @@ XMszr ramp_in az mirror vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.6
 XMsza aout_in az out1 vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * second stage
-XCcouple out1 gate2 cap_cmim w=4.5u l=4.5u
+XCcouple gate2 out1 cap_cmim w=4.5u l=4.5u ; top plate on the floating gate2
 XMcs out2 gate2 vddd vddd sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMsrc out2 ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMsz2 gate2 az out2 vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -29,13 +29,33 @@ def subcircuit(netlist, name):
     return match.group(0)
 
 
+def cut_switch(text, gate, held, driven, cut):
+    """Move the `held` side of the MOS switch between `held` and `driven`, with
+    its gate on `gate`, onto node `cut`. The switch is found by its connections,
+    so that the schematic and an extracted netlist (any device name, drain and
+    source either way round) are cut alike."""
+    lines = text.split("\n")
+    found = []
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].upper().startswith(("X", "M")) or "mos" not in fields[5]:
+            continue
+        drain, gate_node, source = fields[1], fields[2], fields[3]
+        if gate_node == gate and {drain, source} == {held, driven}:
+            side = 1 if drain == held else 3
+            fields[side] = cut
+            found.append((index, " ".join(fields)))
+    if len(found) != 1:
+        raise LoopError(f"comparator has {len(found)} switches from {held} to {driven} under {gate}, not one")
+    index, line = found[0]
+    lines[index] = line
+    return "\n".join(lines)
+
+
 def cut_comparator(text):
     """Comparator copy with both auto-zero loops cut for double injection."""
-    for old, new in (("XMsza aout_in az out1", "XMsza cut1 az out1"),
-                     ("XMsz2 gate2 az out2", "XMsz2 cut2 az out2")):
-        if old not in text:
-            raise LoopError(f"comparator has no '{old}' to cut")
-        text = text.replace(old, new)
+    text = cut_switch(text, "az", "aout_in", "out1", "cut1")
+    text = cut_switch(text, "az", "gate2", "out2", "cut2")
     text = text.replace(".subckt comparator ", ".subckt comparator_cut ")
     return re.sub(r"^\.ends comparator", "Vinj1 aout_in cut1 dc 0 ac 0\nIinj1 0 aout_in dc 0 ac 0\n"
                   "Vinj2 gate2 cut2 dc 0 ac 0\nIinj2 0 gate2 dc 0 ac 0\n.ends comparator_cut",

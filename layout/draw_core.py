@@ -22,10 +22,13 @@ def write(cell, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("blocks", nargs="*", default=BLOCKS, choices=BLOCKS)
+    parser.add_argument("blocks", nargs="*", help=" ".join(BLOCKS))
     args = parser.parse_args()
     out = Path(os.environ.get("KUMSEL_BUILD", "build")) / "layout"
-    for name in args.blocks:
+    unknown = [name for name in args.blocks if name not in BLOCKS]
+    if unknown:
+        parser.error(f"no block {' '.join(unknown)}")
+    for name in args.blocks or BLOCKS:
         cell = importlib.import_module(f"layout.{name}").draw()
         if cell.name != name:
             raise SystemExit(f"draw_core: {name} drew a cell named {cell.name}")

@@ -40,6 +40,23 @@ def test_comparator_cut_at_both_switches():
         loop.cut_comparator(COMPARATOR.replace("XMsza aout_in", "XMsza other"))
 
 
+def test_comparator_cut_in_an_extracted_netlist():
+    # Magic's names, drain and source the other way round, and a switch on the
+    # same nodes under another gate that must be left alone
+    extracted = """.subckt comparator vdda vddd vss pd aout ramp az comp ibias
+X30 out1 az aout_in vss sg13_hv_nmos ad=0.17p pd=1.68u as=0.17p ps=1.68u w=0.5u l=0.45u
+X31 out1 azb aout_in vss sg13_hv_nmos w=0.5u l=0.45u
+X45 out2 az gate2 vss sg13_hv_nmos w=1u l=0.45u
+Cw14 aout_in az 1.09e-15
+.ends comparator
+"""
+    text = loop.cut_comparator(extracted)
+    assert "X30 out1 az cut1 vss" in text and "X45 out2 az cut2 vss" in text
+    assert "X31 out1 azb aout_in" in text and "Cw14 aout_in az" in text
+    with pytest.raises(loop.LoopError):
+        loop.cut_comparator(extracted.replace("X31 out1 azb", "X31 out1 az"))
+
+
 def test_figures_missing_or_garbled_fail():
     assert loop.figures_from("pm_az1 = 61.5\npm_az2 = 70\n", ["pm_az1", "pm_az2"]) == {
         "pm_az1": 61.5, "pm_az2": 70.0}
