@@ -17,11 +17,11 @@ Vpd pd_src 0 0
 * configuration: x16, test pixel, trim 32, M = 1 then 2 then 4
 Vrstn rstn_a 0 PWL(0 0 20n 0 20.2n {vddd})
 Vload load_a 0 PWL(0 0 400n 0 400.2n {vddd} 420n {vddd} 420.2n 0
-+ 14.92u 0 14.9202u {vddd} 14.94u {vddd} 14.9402u 0 25.02u 0 25.0202u {vddd} 25.04u {vddd} 25.0402u 0)
-Vstart start_a 0 PWL(0 0 8.4u 0 8.4002u {vddd} 8.42u {vddd} 8.4202u 0
-+ 15u 0 15.0002u {vddd} 15.02u {vddd} 15.0202u 0 25.1u 0 25.1002u {vddd} 25.12u {vddd} 25.1202u 0)
-Vm1 m1_a 0 PWL(0 0 25u 0 25.0002u {vddd})
-Vm0 m0_a 0 PWL(0 0 14.9u 0 14.9002u {vddd} 25u {vddd} 25.0002u 0)
++ 10.92u 0 10.9202u {vddd} 10.94u {vddd} 10.9402u 0 21.02u 0 21.0202u {vddd} 21.04u {vddd} 21.0402u 0)
+Vstart start_a 0 PWL(0 0 4.4u 0 4.4002u {vddd} 4.42u {vddd} 4.4202u 0
++ 11u 0 11.0002u {vddd} 11.02u {vddd} 11.0202u 0 21.1u 0 21.1002u {vddd} 21.12u {vddd} 21.1202u 0)
+Vm1 m1_a 0 PWL(0 0 21u 0 21.0002u {vddd})
+Vm0 m0_a 0 PWL(0 0 10.9u 0 10.9002u {vddd} 21u {vddd} 21.0002u 0)
 Vg1 g1_a 0 {vddd}
 Vg0 g0_a 0 0
 Vt5 t5_a 0 {vddd}
@@ -32,11 +32,11 @@ Vt1 t1_a 0 0
 Vt0 t0_a 0 0
 Vtest test_a 0 {vddd}
 
-* test pixel: steps at 10.88, 18.28 and 29.98 us, back after each row
+* test pixel: steps at 6.88, 14.28 and 25.98 us, back after each row
 Vvt vtest_src 0 PWL(0 0 200n {v_reset}
-+ 10.88u {v_reset} 10.9u {v_reset-v_step} 14.9u {v_reset-v_step} 14.92u {v_reset}
-+ 18.28u {v_reset} 18.3u {v_reset-v_step} 24.96u {v_reset-v_step} 24.98u {v_reset}
-+ 29.98u {v_reset} 30u {v_reset-v_step} 42.12u {v_reset-v_step} 42.14u {v_reset})
++ 6.88u {v_reset} 6.9u {v_reset-v_step} 10.9u {v_reset-v_step} 10.92u {v_reset}
++ 14.28u {v_reset} 14.3u {v_reset-v_step} 20.96u {v_reset-v_step} 20.98u {v_reset}
++ 25.98u {v_reset} 26u {v_reset-v_step} 38.12u {v_reset-v_step} 38.14u {v_reset})
 Rvt vtest_src vtest 1k
 
 * pixel idle, photodiode dark
@@ -49,7 +49,7 @@ set num_threads=1
 option method=gear xtrtol=7 klu
 save v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * the rows end near 14.8, 24.9 and 42.1 us
-tran 1n 42.3u 0 10n
+tran 1n 38.3u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata cms.dat v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -6,7 +6,7 @@ Dark M = 4 row at x16, its power, then power-down current
 * still running. The row gives the reset crossing at x16 and the dark code. The logic runs in d_cosim and draws
 * nothing here, so the power figures hold the analog, the kit buffers, the
 * level shifters and the clock gate only, under names of their own.
-.param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_sleep=8.6u t_wake=10.1u t_pd=28.9u
+.param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_sleep=4.6u t_wake=6.1u t_pd=24.9u
 .include benches/rig.sp
 .include benches/config.sp
 * start held from the wake until the logic is ready to take it
@@ -29,16 +29,16 @@ set num_threads=1
 option method=gear xtrtol=7 klu
 save i(vdda) i(vddd) v(vdda) v(vddd) v(rst_d) v(run_d) v(comp) v(done) v(clip)
 + v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-* the row runs from about 11.6 to 28.6 us, power-down comes at 28.9 us
-tran 1n 32.3u 0 10n
+* the row runs from about 7.6 to 24.6 us, power-down comes at 24.9 us
+tran 1n 28.3u 0 10n
 let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
 meas tran row_start when v(rst_d)=0.6 rise=1
 meas tran frame_end when v(done)=0.6 rise=1
 meas tran p_active avg power from=row_start to=frame_end
 meas tran ia avg i(vdda) from=row_start to=frame_end
 meas tran id avg i(vddd) from=row_start to=frame_end
-meas tran ia_pd avg i(vdda) from=31.3u to=32.3u
-meas tran id_pd avg i(vddd) from=31.3u to=32.3u
+meas tran ia_pd avg i(vdda) from=27.3u to=28.3u
+meas tran id_pd avg i(vddd) from=27.3u to=28.3u
 let analog_active_mw = p_active*1e3
 let analog_vdda_ua = -ia*1e6
 let analog_vddd_ua = -id*1e6

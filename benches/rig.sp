@@ -17,7 +17,7 @@ Rpd pd_src pd 50
 
 * macro
 Xk vdda vddd 0 clk gclk pd
-+ rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d
++ rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d prime_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + fd_in vtest comp kumsel
 
@@ -32,12 +32,12 @@ Ain [gclk rstn_a pd start_a comp load_a m1_a m0_a g1_a g0_a t5_a t4_a t3_a t2_a 
 Actrl [dclk drstn dpd dstart dcomp dload dm1 dm0 dg1 dg0 dt5 dt4 dt3 dt2 dt1 dt0 dtest]
 + [qrs qrs_test qrst qtx qamp_rst_n qaz_n qg4 qg16 qrun qhold_n qramp_rst_n qsck
 +  qt5 qt4 qt3 qt2 qt1 qt0 qdone qclip
-+  qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0 qsettle qready] kumsel_ctrl
++  qc11 qc10 qc9 qc8 qc7 qc6 qc5 qc4 qc3 qc2 qc1 qc0 qsettle qprime qready] kumsel_ctrl
 .model kumsel_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/kumsel_ctrl.vvp"]
 
 * logic outputs: a flop's edge into the kit buffers of the macro
-Aout [qrs qrs_test qrst qtx qamp_rst_n qaz_n qg4 qg16 qrun qhold_n qramp_rst_n qsck qsettle qt5 qt4 qt3 qt2 qt1 qt0]
-+ [rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d
+Aout [qrs qrs_test qrst qtx qamp_rst_n qaz_n qg4 qg16 qrun qhold_n qramp_rst_n qsck qsettle qprime qt5 qt4 qt3 qt2 qt1 qt0]
++ [rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d prime_d
 +  trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=80p t_fall=80p
 

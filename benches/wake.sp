@@ -5,7 +5,7 @@ Wake from power-down: settling, then the first row after wake against a settled 
 * running, and wakes at t_wake. Start is held high from just after the wake,
 * so the logic takes the first row as soon as its wake counter has run. A
 * second row at the same test pixel level follows once the first has ended.
-.param m_sel=0 gain_sel=0 trim_code=32 use_test=1 t_sleep=8.6u t_wake=10.1u
+.param m_sel=0 gain_sel=0 trim_code=32 use_test=1 t_sleep=4.6u t_wake=6.1u
 .param v_reset=2.2 v_step=0.6
 .include benches/rig.sp
 .include benches/config.sp
@@ -38,8 +38,8 @@ set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
 save v(pd) v(rst_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)
-* the second row ends near 25.1 us
-tran 1n 25.3u 0 10n
+* the second row ends near 21.1 us
+tran 1n 21.3u 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(pd) v(rst_d) v(run_d) v(comp) v(xk.aout) v(xk.ramp) v(xk.xramp.vgd)

@@ -7,7 +7,7 @@
 * logic is stopped by one static kit gate while pd is high.
 
 .subckt kumsel vdda vddd vss clk gclk pd_d
-+ rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d
++ rs_d rs_test_d rst_d tx_d amp_rst_nd az_nd g4_d g16_d run_d hold_nd ramp_rst_nd sck_d settle_d prime_d
 + trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + fd_in vtest comp
 
@@ -18,7 +18,12 @@ XUclk gclk pd_d clk vddd vss sg13g2_nor2b_1
 XL0 vdda vddd vss pd_d pd kumsel_line
 XL1 vdda vddd vss rs_d rs kumsel_line
 XL2 vdda vddd vss rs_test_d rs_test kumsel_line
-XL3 vdda vddd vss rst_d rst kumsel_line
+XL3 vdda vddd vss rst_d rst_drive kumsel_line
+* The pixel's reset edge is slowed to about 60 ns. A 0.5 ns edge put FD at
+* its reset level before the column could follow, and the follower's gate then
+* lifted FD above it, where a soft reset cannot pull it back down.
+XRrst rst_drive rst vss rhigh w=0.5u l=6u b=49 ; about 1 Mohm
+XCw_rst rst vss cparasitic c=20f
 XL4 vdda vddd vss tx_d tx kumsel_line
 XL5 vdda vddd vss amp_rst_nd amp_rst kumsel_line_n
 XL6 vdda vddd vss az_nd az kumsel_line_n
@@ -35,10 +40,11 @@ XL16 vdda vddd vss trim2_d trim2 kumsel_line
 XL17 vdda vddd vss trim1_d trim1 kumsel_line
 XL18 vdda vddd vss trim0_d trim0 kumsel_line
 XL19 vdda vddd vss settle_d settle kumsel_line
+XL20 vdda vddd vss prime_d prime kumsel_line
 
 * shared bias and ramp
 Xbias vdda vss pd ibias_amp ibias_cmp ibias_ramp ibias_load vcasn vcasp bias
-Xramp vdda vss pd settle sck trim5 trim4 trim3 trim2 trim1 trim0 run hold ramp_rst ramp ibias_ramp rampgen
+Xramp vdda vss pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold ramp_rst ramp ibias_ramp rampgen
 
 * the other columns' comparator inputs on the ramp, 4 x 2.5 pF
 XClump1 ramp vss cap_cmim w=40.82u l=40.82u

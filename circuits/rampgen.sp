@@ -1,5 +1,5 @@
 * rampgen: trimmed current ramp from a switched-capacitor reference
-.subckt rampgen vdda vss pd settle sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias
+.subckt rampgen vdda vss pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias
 
 * power-down complement
 XMpdbp pdb pd vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
@@ -36,6 +36,52 @@ XStail tail pdb tail_m vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 XMtail tail_m ibias vss vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; 1 uA
 XMcas_snk cas_d ibias vss vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; 1 uA
 XScas vcp pd cas_d vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
+
+* power-on precharge
+* While prime is high, followers copy vg onto vgp and vgd, so the filter
+* capacitors start from the loop's own level rather than riding up with vdda.
+* The logic asserts prime only after power-on, never at a wake. The vgp tie
+* also needs settle high and is let go first, while vgd is still held, so the
+* sck ripple that vgp carries at that moment dies out through Rpre and is not
+* sampled onto vgd. The vgd follower then copies the smoothed vgp until prime
+* falls. Both followers are cut off from their inputs before their tails turn
+* off, to keep the gate charge of the input devices off vg and vgp.
+XMprime_p primeb prime vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMprime_n primeb prime vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMprimed_p primed primeb vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMprimed_n primed primeb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+
+* vgp tie, prime and settle
+XMtie_p1 tie_pn prime vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMtie_p2 tie_pn settle vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMtie_n1 tie_pn prime tie_m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMtie_n2 tie_m settle vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMtie_p tie_p tie_pn vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMtie_n tie_p tie_pn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+
+* vgp follower
+XMfp_tail fp_m ibias vss vss sg13_hv_nmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u ; 5 uA for the 2 pF of Cpre
+XSfp_on fp_s primed fp_m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XSfp_in vg tie_pn fp_ref vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSfp_in_dummy vg tie_p vg vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMfp_in fp_d fp_ref fp_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMfp_fb fp_out fp_out fp_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMfp_dio fp_d fp_d vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=36u pd=36u ; small, its offset on vgp dies out through Rpre
+XMfp_ld fp_out fp_d vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=36u pd=36u
+XSfp vgp tie_pn fp_out vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSfp_dummy vgp tie_p vgp vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* vgd follower
+XMfd_tail fd_m ibias vss vss sg13_hv_nmos w=10u l=2u as=5p ad=5p ps=21u pd=21u ; 10 uA, pulls the 4 pF of Cfilt down from vdda in about 0.3 us
+XSfd_on fd_s primed fd_m vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+XSfd_in vgp primeb fd_ref vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSfd_in_dummy vgp primed vgp vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMfd_in fd_d fd_ref fd_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMfd_fb fd_out fd_out fd_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMfd_dio fd_d fd_d vdda vdda sg13_hv_pmos w=128u l=2u ng=32 as=32p ad=32p ps=144u pd=144u ; density of XMref_main, so the load drains sit at vgd and the offset is near zero
+XMfd_ld fd_out fd_d vdda vdda sg13_hv_pmos w=128u l=2u ng=32 as=32p ad=32p ps=144u pd=144u
+XSfd vgd primeb fd_out vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSfd_dummy vgd primed vgd vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 * dac cascode gate
 XMcas_dio dcas vcp vdda vdda sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u

@@ -6,7 +6,8 @@ below) and once more on the logic's power-down (case P1). After the first
 whole-column landing, runs of the block benches at the corners and outside them
 found the cases W1 to W16, and the architecture changes made for them were
 reviewed once more by a reviewer who had only the specification and the
-changed plan (cases D1 to D9). Each row gives the
+changed plan (cases D1 to D9). The drawn blocks brought cases L1 to L3.
+Each row gives the
 failing case as it was worked, how bad it was, what the design does about it,
 and the test or run that covers it. A run named here is a ``signoff sim`` or
 ``signoff run`` of ``signoff/kumsel.toml`` on the schematic unless it says
@@ -365,3 +366,165 @@ Review of the changes
      - The logic's active current is not simulated over the frame; its share
        stays pending until it is taken from short windows of each phase.
      - Row power_active stands pending.
+
+Drawn blocks
+------------
+
+The column amplifier and the comparator were drawn after the cases above.
+These cases came from their extraction and from a CI run on the first drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The first drawn amplifier read a gain error of -29.2 % at x16 in the
+       trim at tt (x1 +0.10 %). In CI the trim's second frame clipped at
+       slow, and the reset crossing of the dark x16 row moved to 25.8 to
+       28.4 counts there. The bottom-plate nets of the groups parked on vin
+       coupled 29.3 fF to top1 and aout, in parallel with the 51 fF of Cf1.
+     - serious
+     - A vss mesh between the Metal5 plates, an array map that keeps the
+       parked groups' lines from under Cf1, and routing that keeps Cf1's
+       wires 3 um or more from the parked groups' wires
+       (``doc/notes/colamp-x16-coupling.md``). The extraction then gives
+       3.2 fF.
+     - Rows gain_error_x16 (trim) and reset_window_x16 (power) on the
+       extracted amplifier, every corner.
+   * - L2
+     - The stability bench cut the amplifier's loop at its reset switch by
+       instance name, which an extracted netlist need not keep.
+     - minor
+     - The loop bench finds the auto-zero and reset switches by their
+       connections.
+     - ``tests/test_loop.py``; phase_margin_x1 and phase_margin_autozero on
+       the extracted views.
+   * - L3
+     - The dummy ring's top plates, tied to vss, close every TopMetal1 path
+       for vin out of the array.
+     - minor
+     - vin crosses the ring on a TopMetal2 strap, which the floorplan keeps
+       free.
+     - LVS of ``signoff/kumsel_colamp.toml``; the planted layout fault
+       colamp_array_slot.
+   * - L4
+     - After L1 the dark x16 row's reset crossing read 46 counts at slow
+       (limit 24, schematic 20) and the trim's x16 pair clipped at tt. aout
+       rose 170 mV after amp_rst fell (schematic 22 mV): the wiring put
+       1.67 fF from amp_rst on the held load gate phold and 0.27 fF from
+       rst_b, so XMHS and XMHD no longer cancelled and phold fell 5.5 mV.
+     - serious
+     - amp_rst and rst_b keep 3 um from phold, XMHD's gate leaves away from
+       its own terminals, and XRN's gate bar is drawn below the device
+       (``doc/notes/colamp-x16-coupling.md``). The extraction gives 0.28 and
+       0.69 fF.
+     - Rows reset_window_x16 and reset_window_x16_early (power), every
+       corner; the trim's x16 pair.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - The real pixel's 50 % code sat 7 to 8 LSB off its line at tt. The
+       pixel's reset edge (0.5 ns) set FD before the column moved, and the
+       rising column lifted FD through the follower's gate to 3.48 V, where
+       a soft reset cannot pull it down. Later rows were not reset, which in
+       use is image lag after every bright row.
+     - serious
+     - The rst line reaches the pixel through about 1 Mohm and 20 fF, a
+       60 ns edge (``doc/notes/pixel-reset-edge.md``). FD then reset to
+       2.247 to 2.260 V over ten mixed rows at tt.
+     - Project rows pixel_transfer_inl and pixel_transfer_span (trim),
+       every corner.
+   * - E2
+     - Every whole-column run waited 8 us after power-on for the ramp
+       reference, the largest share of CI time (CI took 99.5 minutes).
+     - minor
+     - A precharge (prime, 170 cycles after power-on reset only) copies the
+       loop's gate onto the DAC's gate filter; ready comes at 400 cycles
+       (``doc/notes/ramp-reference-cold-start.md``).
+     - The ramp generator block bench (power-on figures, every corner);
+       ``tests/logic/sequence_tb.sv`` (prime after power-on only, off in
+       power-down); every whole-column bench starts at 4.4 us.
+
+The precharge (E2) and the reset edge (E1) were reviewed by a reviewer who had
+only the specification and the plan with the two changes, after they were
+drawn up and before they were signed off. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E3
+     - pd asserted during the power-on sequence: if its fall counted as a
+       wake, ready would come 150 cycles later with the DAC gate still at
+       vdda; if the count resumed, prime would rise after a wake.
+     - serious
+     - Already so in the RTL: the power-on state holds until ready first
+       rises, so a pd before that reruns the whole power-on sequence, prime
+       included, and prime is off while pd is high.
+     - ``tests/logic/sequence_tb.sv`` checks prime off in power-down and
+       after a wake; a pd during power-on is not in a bench yet.
+   * - E4
+     - The vgd follower's offset is amplified onto vgd through Rfilt and
+       Rpre and decays for only 2 to 4 time constants before ready; at 3
+       sigma it could leave 0.5 to 1.5 % of DAC current at the first row.
+     - serious
+     - Not simulated under mismatch yet; listed.
+     - ``signoff/pending`` (prime_mismatch).
+   * - E5
+     - settle now falls 1.5 us after the supplies, close to the bias's
+       start-up time (1.18 to 1.28 us to 1 %), leaving bias error on the
+       column load's filtered gate.
+     - minor
+     - Kept: the bias is within 1 % before settle falls at every corner.
+     - Rows bias_startup (startup) and dark_code_x16_m4 (power), every
+       corner.
+   * - E6
+     - prime, settle and ready count from power-on reset on vddd; if vdda
+       came more than about 0.9 us later, prime would end before the
+       followers ran.
+     - serious
+     - The macro needs power-on reset released once vdda is up; the README
+       states it.
+     - README, power-down and wake.
+   * - E7
+     - The two followers are new feedback amplifiers, and the 10 uA one also
+       feeds its own input through Rfilt and Rpre while settle is low and
+       prime high; their stability is not shown.
+     - minor
+     - Listed.
+     - ``signoff/pending`` (prime_follower_stability).
+   * - E8
+     - A 1 Mohm resistor at the driver of a real row line of many pixels
+       would give a time constant longer than the reset pulse.
+     - minor
+     - The macro holds one pixel on its line; in an array the edge must
+       come from the row driver's slew rate, which the README states.
+     - README.
+   * - E9
+     - The plan holds rst through the 100-cycle reset phase, the logic for
+       50 cycles (500 ns).
+     - minor
+     - The logic's 50 cycles stand; the column settles for 0.63 us after
+       rst falls, before amp_rst is released.
+     - ``tests/logic/sequence_tb.sv``; README, how the column converts.

@@ -182,7 +182,7 @@ Vrun run 0 {{vdd}}
 Vhold hold 0 0
 Vrst rst 0 0
 Vramp ramp 0 0.65
-X1 vdda 0 pd settle sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
+X1 vdda 0 pd settle 0 sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
 Lbreak vsc vfb 1G
 Cbreak vfb inj 1
 Vinj inj 0 dc 0 ac 1

@@ -18,10 +18,13 @@ FIXED_UNITS = 93        # DAC units that trim5..trim0 never switch
 MID_CODE = 32
 CODES = range(64)
 FULL_SCALE_X1 = 1.0     # volts at the column for 256 codes at x1
-LEVELS = {"10": 0.10, "50": 0.50, "90": 0.90}
+LEVELS = {"10": 0.10, "50": 0.50, "80": 0.80, "90": 0.90}
+# The slope is first read from the 10 and 80 % levels at code 32: at the trim's
+# slowest slope a 90 % level there would cross after the 256-count ramp.
+MID_SPAN = (LEVELS["80"] - LEVELS["10"]) * 256
 GAIN_X16 = 16
 
-T_FIRST = 8.4e-6        # first start, once the logic is ready after power-on
+T_FIRST = 4.4e-6        # first start, once the logic is ready after power-on
 FRAME = 6.6e-6          # one M = 1 row, 641 cycles, and a little idle
 V_RESET = 2.2           # test pixel gate during the reset samples
 STEP_DELAY = 137 + 80   # cycles from the row start to the transfer phase at M = 1
@@ -206,9 +209,9 @@ def trim(corner):
     x1 = dict(zip(LEVELS, gate_steps(sweep, [LEVELS[k] * FULL_SCALE_X1 for k in LEVELS])))
     x16 = dict(zip(LEVELS, gate_steps(sweep, [LEVELS[k] * FULL_SCALE_X1 / GAIN_X16 for k in LEVELS])))
 
-    low, high = corner.convert("mid_code", 0, MID_CODE, [x1["10"], x1["90"]])
+    low, high = corner.convert("mid_code", 0, MID_CODE, [x1["10"], x1["80"]])
     span_mid = high - low
-    code = trim_code_from_span(span_mid)
+    code = trim_code_from_span(span_mid, ideal=MID_SPAN)
 
     # the real pixel's levels, by charge through the follower's own gain
     follower = follower_gain(sweep)
@@ -225,7 +228,7 @@ def trim(corner):
 
     return {
         "code": code,
-        "slope_mid_code": measure.IDEAL_SPAN / span_mid,
+        "slope_mid_code": MID_SPAN / span_mid,
         "span_mid_code": span_mid,
         "span_x1": high1 - low1,
         "span_x16": high16 - low16,

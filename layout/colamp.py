@@ -11,7 +11,9 @@ PIN_LAYERS = {kit.METAL1: kit.METAL1_PIN, kit.METAL2: kit.METAL2_PIN, kit.METAL3
 
 # capacitor array
 UNIT = 5.75
-PITCH = 7.2            # Metal5 plates 6.95 um with a 0.25 um gap
+PITCH = 8.35           # Metal5 plates 6.95 um, 0.3 um space, 0.8 um vss shield, 0.3 um space
+SHIELD = 0.8           # Metal5 vss mesh between every two plates: plate-to-plate coupling at a
+                       # 0.25 um gap was about 2 fF an edge, and a top12 plate beside col joined Cin
 BAND = 3.0             # Metal5 vss band around the ring
 COLUMNS, ROWS = 9, 7   # ring included
 
@@ -19,6 +21,32 @@ COLUMNS, ROWS = 9, 7   # ring included
 WIRE = 0.3             # Metal2 tracks and Metal3 columns
 TRACK = 0.8
 SPACE = 0.6            # least centre distance of two Metal3 columns
+APART = 3.0            # centre distance of a Cf1 column from a parked group's column
+
+# At x16 top3 and top12 are parked on vin, so whatever couples them (or vin) to
+# top1 or aout adds to Cf1, one unit of 51 fF: 0.5 fF is 1 % of the x16 gain.
+# The amp_rst edge lands on the same 51 fF, after the comparator's auto-zero
+# has nearly begun: 1 fF from amp_rst moves aout by about 60 mV at x16.
+# Columns of the two sides keep APART, and channel tracks of the two sides
+# have other nets between them.
+CF1_SIDE = {"top1", "aout", "amp_rst", "rst_b"}
+PARKED_SIDE = {"top3", "top12", "vin"}
+
+
+# phold is held on XCH while the amplifier converts, and the amp_rst edge that
+# starts the hold reaches it through XMHS and XMHD, which cancel. Wiring of
+# amp_rst or rst_b beside phold upsets that: 1.4 fF left phold 5.5 mV low,
+# which the loop corrects with vin, and aout stood 150 mV high at x16.
+HOLD_SIDE = {"phold"}
+EDGES = {"amp_rst", "rst_b"}
+
+
+def spacing(a, b):
+    if (a in CF1_SIDE and b in PARKED_SIDE) or (b in CF1_SIDE and a in PARKED_SIDE):
+        return APART
+    if (a in EDGES and b in HOLD_SIDE) or (b in EDGES and a in HOLD_SIDE):
+        return APART
+    return SPACE
 
 
 def snap(value):
@@ -86,8 +114,8 @@ class Pin:
 class Device:
     """One kit PCell with its sources, drains and gates brought to Metal2 straps."""
 
-    def __init__(self, name, kind, w, l, ng, drain, gate, source):
-        self.name, self.kind, self.w, self.l, self.ng = name, kind, w, l, ng
+    def __init__(self, name, kind, w, l, ng, drain, gate, source, flip=False):
+        self.name, self.kind, self.w, self.l, self.ng, self.flip = name, kind, w, l, ng, flip
         self.nets = {"D": drain, "G": gate, "S": source}
         self.cell = kit.pcell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         self.finger = w / ng
@@ -106,10 +134,11 @@ class Device:
         pins = []
         if self.ng == 1:
             middle = y + self.finger / 2
+            reach = (-0.15, 0.55) if self.flip else (-0.55, 0.15)
             for net, stripe in ((self.nets["S"], sources[0]), (self.nets["D"], drains[0])):
                 canvas.via1(stripe, middle)
-                canvas.box(kit.METAL2, stripe - 0.15, middle - 0.55, stripe + 0.15, middle + 0.15)
-                pins.append(Pin(net, row, stripe, stripe, middle, up=False))
+                canvas.box(kit.METAL2, stripe - 0.15, middle + reach[0], stripe + 0.15, middle + reach[1])
+                pins.append(Pin(net, row, stripe, stripe, middle, up=self.flip))
         else:
             for net, group, level in ((self.nets["S"], sources, 1 / 3), (self.nets["D"], drains, 2 / 3)):
                 height = y + self.finger * level
@@ -118,15 +147,16 @@ class Device:
                 canvas.box(kit.METAL2, group[0] - 0.15, height - 0.15, max(group[-1], group[0] + 0.3) + 0.15, height + 0.15)
                 pins.append(Pin(net, row, group[0], group[-1], height, up=False))
 
-        # gate bar above the active area
-        top = y + self.finger
-        bar = top + 0.45
+        # gate bar above the active area, or below it for a flipped device
+        sign = -1 if self.flip else 1
+        top = y if self.flip else y + self.finger
+        bar = top + sign * 0.45
         left, right = (stripes[0] - 0.75, stripes[-1] + 0.75) if self.ng == 1 else (stripes[0], stripes[-1])
         for g0, g1 in self.gates:
-            canvas.box(kit.GATPOLY, x + g0, top, x + g1, top + 0.6)
+            canvas.box(kit.GATPOLY, x + g0, top, x + g1, top + sign * 0.6)
             canvas.square(kit.CONT, x + (g0 + g1) / 2, bar, 0.16)
-        canvas.box(kit.GATPOLY, x + self.gates[0][0], top + 0.3, x + self.gates[-1][1], top + 0.6)
-        canvas.box(kit.METAL1, left, top + 0.32, right, top + 0.58)
+        canvas.box(kit.GATPOLY, x + self.gates[0][0], top + sign * 0.3, x + self.gates[-1][1], top + sign * 0.6)
+        canvas.box(kit.METAL1, left, top + sign * 0.32, right, top + sign * 0.58)
         if self.ng == 1:
             vias = [left + 0.2, right - 0.2]
         else:
@@ -134,7 +164,7 @@ class Device:
         for via in vias:
             canvas.via1(via, bar)
         canvas.box(kit.METAL2, left, bar - 0.15, right, bar + 0.15)
-        pins.append(Pin(self.nets["G"], row, left + 0.15, right - 0.15, bar, up=True))
+        pins.append(Pin(self.nets["G"], row, left + 0.15, right - 0.15, bar, up=not self.flip))
         return pins
 
 
@@ -156,8 +186,8 @@ class Tap:
         return [Pin(self.net, row, x + 0.5, x + self.length - 0.5, middle, up=False)]
 
 
-def nmos(name, w, l, drain, gate, source, ng=1):
-    return Device(name, "nmosHV", w, l, ng, drain, gate, source)
+def nmos(name, w, l, drain, gate, source, ng=1, flip=False):
+    return Device(name, "nmosHV", w, l, ng, drain, gate, source, flip)
 
 
 def pmos(name, w, l, drain, gate, source, ng=1):
@@ -166,7 +196,7 @@ def pmos(name, w, l, drain, gate, source, ng=1):
 
 # rows from the array down
 ROW_A = [
-    nmos("XRN", 0.5, 0.45, "aout", "amp_rst", "vin"),
+    nmos("XRN", 0.5, 0.45, "aout", "amp_rst", "vin", flip=True),   # gate bar below, so vin leaves upwards without crossing amp_rst
     nmos("XP3N", 0.5, 0.45, "vin", "g16", "top3"),
     nmos("XP12N", 0.5, 0.45, "vin", "en12_b", "top12"),
     nmos("XM1", 40, 4, "x", "vin", "vss", ng=8),
@@ -194,16 +224,19 @@ ROW_C = [
     pmos("XMHS", 1, 0.45, "pbias", "rst_b", "phold"),
     pmos("XMHD", 0.5, 0.45, "phold", "amp_rst", "phold"),
 ]
+# The PMOS halves of the feedback switches sit at the right end, under the NMOS
+# halves, so that the top nets' trunks stay clear of XM1's gate (vin) and of the
+# amplifier's aout straps.
 ROW_D = [
-    pmos("XS1P", 1, 0.45, "aout", "vss", "top1"),
-    pmos("XS3P", 0.35, 0.45, "aout", "g16", "top3"),
-    pmos("XS12P", 0.35, 0.45, "aout", "en12_b", "top12"),
     pmos("XMPDP", 1, 0.45, "pd_b", "pd", "vdda"),
     pmos("XMRSP", 1, 0.45, "rst_b", "amp_rst", "vdda"),
     pmos("XMG3P", 1, 0.45, "en3", "g16", "vdda"),
     pmos("XMG12P1", 2, 0.45, "nor_mid", "g4", "vdda"),
     pmos("XMG12P2", 2, 0.45, "en12", "g16", "nor_mid"),
     pmos("XMB12P", 1, 0.45, "en12_b", "en12", "vdda"),
+    pmos("XS1P", 1, 0.45, "aout", "vss", "top1"),
+    pmos("XS3P", 0.35, 0.45, "aout", "g16", "top3"),
+    pmos("XS12P", 0.35, 0.45, "aout", "en12_b", "top12"),
 ]
 GAP = 2.6
 WELL_GAP = 6.0         # XM3's own well to the vdda well
@@ -214,7 +247,9 @@ PORTS = ["vdda", "vss", "pd", "col", "aout", "amp_rst", "g4", "g16", "ibias", "v
 # dummies on the core's edge, so every other unit pairs with its mirror image.
 CF3 = [(3, -1), (-3, -1), (0, 2)]
 NOTCHES = [(-x, -y) for x, y in CF3]
-CF12_PAIRS = [(0, 1), (1, -1), (1, 1), (2, -2), (2, 0), (2, 2)]
+# Column 0 holds top1 with col above and below it, so that no line of a parked
+# group passes under Cf1 and Cf1's own line passes only under col and a dummy.
+CF12_PAIRS = [(1, 0), (1, -1), (1, 1), (2, -2), (2, 0), (2, 2)]
 
 
 def core_map():
@@ -243,7 +278,9 @@ def column_lines(units, x):
         if net and net not in nets:
             nets.append(net)
     if x == 0:
-        order = {"top3": -2.4, "top1": -1.2, "top12": 0.0}
+        # top3's unit at the top of the column reaches down in the gap on the left,
+        # under the vss mesh, instead of under Cf1
+        order = {"top3": -PITCH / 2, "top1": 0.0, "col": 2.4}
         return [(net, order[net]) for net in nets]
     if x == 1:
         return [(net, {"top12": 0.0, "col": 2.4}[net]) for net in nets]
@@ -259,10 +296,14 @@ class Router:
         self.tracks = {}           # (channel, net) -> y
         self.reach = {}            # (channel, net) -> [x0, x1]
 
-    def free(self, net, x, y0, y1):
+    def free(self, net, x, y0, y1, local=False):
         y0, y1 = min(y0, y1), max(y0, y1)
         for other, x2, a, b in self.columns:
-            if other != net and abs(x - x2) < SPACE - 1e-6 and a < y1 + 0.55 and y0 < b + 0.55:
+            if other == net or not (a < y1 + 0.55 and y0 < b + 0.55):
+                continue
+            # a switch's own drain and source stay close; APART holds where the two run side by side
+            close = SPACE if local or min(b, y1) - max(a, y0) < 3.0 else spacing(net, other)
+            if abs(x - x2) < close - 1e-6:
                 return False
         return True
 
@@ -284,7 +325,7 @@ class Router:
         self.canvas.via2(x, track)
         self.column(net, x, y, track, channel)
 
-    def search(self, net, x0, x1, y0, y1, start=None):
+    def search(self, net, x0, x1, y0, y1, start=None, local=False):
         step = 0.05
         x0, x1 = snap(x0), snap(x1)
         count = int(round((x1 - x0) / step))
@@ -292,7 +333,7 @@ class Router:
         if start is not None:
             candidates.sort(key=lambda value: abs(value - start))
         for x in candidates:
-            if self.free(net, x, y0, y1):
+            if self.free(net, x, y0, y1, local):
                 return x
         return None
 
@@ -348,15 +389,18 @@ def draw():
             chosen.append(choice)
             load[choice] += 1
         channels_of[net] = sorted(chosen)
+    # XMHD's gate leaves upwards, away from its own phold terminals
+    channels_of["amp_rst"] = sorted(set(channels_of["amp_rst"]) | {2})
 
-    # track order in each channel; vin keeps away from col and aout
-    order = ["col", "top12", "top3", "top1", "vss", "vin"]
+    # track order in each channel, first at the top: the parked side first and the
+    # Cf1 side last, with the other nets between them; vin keeps away from col and aout
+    first, last = ["top12", "top3", "vin", "phold"], ["col", "vss", "amp_rst", "rst_b", "top1", "aout"]
     channel_nets = [[] for _ in range(len(rows) + 1)]
     for net, chosen in channels_of.items():
         for c in chosen:
             channel_nets[c].append(net)
     for c, nets in enumerate(channel_nets):
-        nets.sort(key=lambda n: (order.index(n) if n in order else len(order), n))
+        nets.sort(key=lambda n: (0, first.index(n), n) if n in first else (2, last.index(n), n) if n in last else (1, 0, n))
 
     # heights, bottom up
     router = Router(canvas)
@@ -420,7 +464,7 @@ def draw():
     array_x = snap(max(BAND + 1.0, (width - COLUMNS * PITCH) / 2))
     pins += draw_array(canvas, array_x, array_y, channel_top[0])
 
-    route(router, pins, channels_of, rows)
+    route(router, pins, channels_of, rows, width)
     router.draw_tracks()
 
     # port labels on their tracks
@@ -484,7 +528,7 @@ def draw_array(canvas, x0, y0, channel_top):
                 canvas.box(kit.METAL5, cx + plate - 0.1, cy, cx + PITCH + 0.1, cy + plate)
             if j + 1 < ROWS and dummy(i, j + 1):
                 canvas.box(kit.METAL5, cx, cy + plate - 0.1, cx + plate, cy + PITCH + 0.1)
-    right, top = x0 + COLUMNS * PITCH - 0.25, y0 + ROWS * PITCH - 0.25
+    right, top = x0 + (COLUMNS - 1) * PITCH + plate, y0 + (ROWS - 1) * PITCH + plate
     canvas.box(kit.METAL5, x0 - BAND, y0 - BAND, x0 + 0.1, top + BAND)
     canvas.box(kit.METAL5, right - 0.1, y0 - BAND, right + BAND, top + BAND)
     canvas.box(kit.METAL5, x0 - BAND, y0 - BAND, right + BAND, y0 + 0.1)
@@ -509,9 +553,17 @@ def draw_array(canvas, x0, y0, channel_top):
         ni, nj = (i - 1, j) if x < 0 else (i + 1, j) if x > 0 else (i, j - 1 if y < 0 else j + 1)
         nx, ny = centre(ni, nj)
         canvas.box(kit.TOPMETAL1, min(mx, nx) - 1.0, min(my, ny) - 1.0, max(mx, nx) + 1.0, max(my, ny) + 1.0)
-    canvas.via4(x0 - BAND / 2, y0 - BAND / 2)
-    canvas.via3(x0 - BAND / 2, y0 - BAND / 2)
-    pins.append(Pin("vss", -1, x0 - BAND / 2, x0 - BAND / 2, y0 - BAND / 2, up=False, layer=kit.METAL3))
+    # vss mesh in every gap between plates, joined to the band on all four sides
+    for i in range(COLUMNS - 1):
+        gx = corner(i, 0)[0] + plate + 0.3
+        canvas.box(kit.METAL5, gx, y0 - 0.5, gx + SHIELD, top + 0.5)
+    for j in range(ROWS - 1):
+        gy = corner(0, j)[1] + plate + 0.3
+        canvas.box(kit.METAL5, x0 - 0.5, gy, right + 0.5, gy + SHIELD)
+    # the band's vss comes down at its lower right corner, clear of the amplifier's columns
+    canvas.via4(right + BAND / 2, y0 - BAND / 2)
+    canvas.via3(right + BAND / 2, y0 - BAND / 2)
+    pins.append(Pin("vss", -1, right + BAND / 2, right + BAND / 2, y0 - BAND / 2, up=False, layer=kit.METAL3))
 
     # vin: top plates joined on TopMetal1 along the core rows and down columns -1 and 1
     for x in range(-3, 4):
@@ -546,15 +598,26 @@ def draw_array(canvas, x0, y0, channel_top):
         for net, offset in column_lines(units, x):
             lx = cx + offset
             ys = [centre(x + 4, y + 3)[1] for y in range(-2, 3) if units[(x, y)] == net]
-            canvas.box(kit.METAL4, lx - 0.3, channel_top - 0.5, lx + 0.3, max(ys) + 2.0)
-            for my in ys:
-                for dy in (-1.5, -0.5, 0.5, 1.5):
-                    canvas.square(kit.VIA4, lx, my + dy, 0.19)
+            if abs(offset) < plate / 2:
+                canvas.box(kit.METAL4, lx - 0.3, channel_top - 0.5, lx + 0.3, max(ys) + 2.0)
+                for my in ys:
+                    for dy in (-1.5, -0.5, 0.5, 1.5):
+                        canvas.square(kit.VIA4, lx, my + dy, 0.19)
+            else:
+                # a 0.3 um line in the gap, under the middle of the mesh, with a pad
+                # under the unit's own plate for its vias
+                canvas.box(kit.METAL4, lx - 0.15, channel_top - 0.5, lx + 0.15, max(ys) + 0.3)
+                vx = cx + (1.2 if offset > 0 else -1.2)
+                for my in ys:
+                    canvas.box(kit.METAL4, min(lx, vx) - 0.15, my - 0.3, max(lx, vx) + 0.3, my + 0.3)
+                    canvas.box(kit.METAL4, vx - 0.3, my - 2.0, vx + 0.3, my + 2.0)
+                    for dy in (-1.5, -0.5, 0.5, 1.5):
+                        canvas.square(kit.VIA4, vx, my + dy, 0.19)
             pins.append(Pin(net, -1, lx, lx, channel_top - 0.5, up=False, layer=kit.METAL4))
     return pins
 
 
-def route(router, pins, channels_of, rows):
+def route(router, pins, channels_of, rows, width):
     canvas = router.canvas
 
     def channel_for(pin):
@@ -581,13 +644,16 @@ def route(router, pins, channels_of, rows):
             canvas.via2(pin.x0, track)
             router.column(pin.net, pin.x0, pin.y, track, channel)
         else:
-            if not router.free(pin.net, pin.x0, pin.y, track):
+            if not router.free(pin.net, pin.x0, pin.y, track, local=True):
                 raise RuntimeError(f"no room for {pin.net} at {pin.x0:.2f}")
             router.land(pin.net, pin.x0, pin.y, channel)
     for pin in loose:
         channel = channel_for(pin)
         track = router.tracks[(channel, pin.net)]
         x = router.search(pin.net, pin.x0, pin.x1, pin.y, track, start=(pin.x0 + pin.x1) / 2)
+        if x is None:
+            # a device's own terminals may sit closer than APART
+            x = router.search(pin.net, pin.x0, pin.x1, pin.y, track, start=(pin.x0 + pin.x1) / 2, local=True)
         if x is None:
             raise RuntimeError(f"no room for {pin.net} on [{pin.x0:.2f}, {pin.x1:.2f}]")
         router.land(pin.net, x, pin.y, channel)
@@ -600,7 +666,11 @@ def route(router, pins, channels_of, rows):
             spans = [router.reach.get((c, net)) for c in (upper, lower)]
             spans = [s for s in spans if s]
             start = sum(s[0] + s[1] for s in spans) / (2 * len(spans))
-            x = router.search(net, 0.5, limit, ya, yb, start=start)
+            # the top nets' trunks run beside the rows, over no device: the parked
+            # groups' on the left and Cf1's on the right, so that their tracks in the
+            # channels run away from each other
+            start = {"top1": width + 4.0, "top3": -4.0, "top12": -4.0}.get(net, start)
+            x = router.search(net, -4.0, limit, ya, yb, start=start)
             if x is None:
                 raise RuntimeError(f"no trunk for {net}")
             canvas.via2(x, ya)

@@ -24,8 +24,9 @@ module kumsel_ctrl #(
   parameter int TxCycles       = 40,
   parameter int WakeCycles     = 150,  // ready after a wake, from the wake bench's settling
   parameter int SettleCycles   = 100,  // settle falls this long after a wake
-  parameter int PowerOnCycles  = 800,  // ready after power-on: the ramp reference settles from cold
-  parameter int PowerOnSettle  = 200,
+  parameter int PowerOnCycles  = 400,  // ready after power-on, once the primed ramp reference is within 0.2 %
+  parameter int PowerOnSettle  = 120,
+  parameter int PrimeCycles    = 170,  // ramp reference precharge after power-on, released after settle
   parameter int SyncLatency    = 2
 ) (
   input  logic        clk_i,        // gated clock, stopped while pd_i is high
@@ -53,6 +54,7 @@ module kumsel_ctrl #(
   output logic        sck_o,
   output logic [5:0]  trim_o,
   output logic        settle_o,     // fast settling of bias and ramp reference
+  output logic        prime_o,      // ramp reference precharge, after power-on only
   output logic        ready_o,
   output logic        done_o,
   output logic        clip_o,
@@ -147,6 +149,18 @@ module kumsel_ctrl #(
     if (!pd_rst_n) settle_o <= 1'b1;
     else           settle_o <= wake_q < settle_len;
   end
+
+  // The precharge is for a cold reference only: it is set by power-on reset,
+  // never by a wake, and it is off in power-down, where its branches would
+  // load the held bias.
+  logic prime_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) prime_q <= 1'b1;
+    else         prime_q <= !powered_q && wake_q < 10'(PrimeCycles);
+  end
+
+  assign prime_o = prime_q && !pd_i;
 
   // sck divider, 12.5 MHz for the ramp reference
   // It restarts with each row, so every ramp of every row starts at the same

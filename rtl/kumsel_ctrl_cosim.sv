@@ -7,7 +7,7 @@
 module kumsel_ctrl_cosim (
   input  logic [16:0] din,
   output logic [31:0] dout,
-  output logic [1:0]  dext
+  output logic [2:0]  dext
 );
 
   kumsel_ctrl u_ctrl (
@@ -34,7 +34,8 @@ module kumsel_ctrl_cosim (
     .ramp_rst_no(dout[21]),
     .sck_o      (dout[20]),
     .trim_o     (dout[19:14]),
-    .settle_o   (dext[1]),
+    .settle_o   (dext[2]),
+    .prime_o    (dext[1]),
     .ready_o    (dext[0]),
     .done_o     (dout[13]),
     .clip_o     (dout[12]),

@@ -7,13 +7,15 @@ module sequence_tb;
   localparam int MinWakeCycles = 150;   // analog settling after pd falls, with margin
   localparam int MaxWakeCycles = 200;   // the specification's 2 us
   localparam int SettleCycles  = 100;   // the ramp reference's filter reconnects here
-  localparam int PowerOnCycles = 800;   // the ramp reference from cold
+  localparam int PowerOnCycles = 400;   // the primed ramp reference from cold
+  localparam int PowerOnSettle = 120;
+  localparam int PrimeCycles   = 170;   // precharge, released after settle
 
   logic clk = 1'b0, rst_n = 1'b0, pd = 1'b0, start = 1'b0, comp, load = 1'b0;
   logic [1:0] m = 2'd0, gain = 2'd0;
   logic [5:0] trim_in = 6'd20;
   logic rs, rs_test, rst, tx, amp_rst_n, az_n, g4, g16, run, hold_n, ramp_rst_n, sck;
-  logic settle, ready, done, clip;
+  logic settle, prime, ready, done, clip;
   logic [5:0]  trim;
   logic [11:0] code;
   int failures = 0, checks = 0;
@@ -27,7 +29,7 @@ module sequence_tb;
     .cfg_load_i(load), .cfg_m_i(m), .cfg_gain_i(gain), .cfg_trim_i(trim_in), .cfg_test_i(1'b0),
     .rs_o(rs), .rs_test_o(rs_test), .rst_o(rst), .tx_o(tx), .amp_rst_no(amp_rst_n), .az_no(az_n),
     .g4_o(g4), .g16_o(g16), .ramp_run_o(run), .ramp_hold_no(hold_n), .ramp_rst_no(ramp_rst_n),
-    .sck_o(sck), .trim_o(trim), .settle_o(settle), .ready_o(ready), .done_o(done),
+    .sck_o(sck), .trim_o(trim), .settle_o(settle), .prime_o(prime), .ready_o(ready), .done_o(done),
     .clip_o(clip), .code_o(code)
   );
 
@@ -66,11 +68,13 @@ module sequence_tb;
 
   initial begin
     #22 rst_n = 1'b1;
-    #1 check(settle && !ready, "settle high and ready low after power-on reset");
+    #1 check(settle && prime && !ready, "settle and prime high, ready low after power-on reset");
     powered_at = 0;
     while (!ready) begin
       @(posedge clk);
       powered_at++;
+      if (powered_at == PowerOnSettle + 5) #1 check(!settle && prime, "settle falls before prime");
+      if (powered_at == PrimeCycles + 5) #1 check(!prime, $sformatf("prime low %0d cycles after power-on", powered_at));
     end
     check(powered_at >= PowerOnCycles, $sformatf("ready %0d cycles after power-on", powered_at));
     repeat (2) @(posedge clk);
@@ -84,6 +88,7 @@ module sequence_tb;
     // power-down, then starts while the wake counter runs
     #3 pd = 1'b1;
     #1 check(settle && !ready, "settle high at once in power-down");
+    check(!prime, "no precharge in power-down");
     check(!rs && !rs_test, "no pixel selected in power-down");
     #300 pd = 1'b0;
     wake_cycles = 0;
@@ -91,6 +96,7 @@ module sequence_tb;
       begin
         repeat (SettleCycles - 5) @(posedge clk) wake_cycles++;
         check(settle, "settle high until the reference has recovered");
+        check(!prime, "no precharge after a wake");
         repeat (10) @(posedge clk) wake_cycles++;
         check(!settle, $sformatf("settle low %0d cycles after pd falls", wake_cycles));
         repeat (MinWakeCycles - SettleCycles - 10) @(posedge clk) wake_cycles++;

@@ -37,8 +37,9 @@ x16, which leaves 256 - Nr codes for the signal.
 
 ## Results
 
-Every figure below is from the schematic (nothing is drawn yet), from the
-`signoff run signoff/kumsel.toml` inside `.ci/run` in a clean clone of
+The table below is from the schematic, before the column amplifier and the
+comparator were drawn and before the precharge and the slowed pixel reset
+edge, from the `signoff run signoff/kumsel.toml` inside `.ci/run` in a clean clone of
 commit 0ea3b19, 2026-12-22. Sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V,
 -20 C, res and cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap bcs,
 vddd 1.32 V). The margin is the distance to the nearest limit at the worst
@@ -87,6 +88,29 @@ The dark x16 row's reset and signal crossings are each steady within
 `signoff/pending` lists every row and part that is not met or not built, with
 its reason. CI prints it.
 
+### Extracted
+
+Both drawn blocks now enter every whole-column bench as their C-only
+extraction. These figures are from `signoff sim signoff/kumsel.toml BENCH
+--corner C` on the design as committed here (2026-12-22), and from
+`signoff run` of the two block configurations on an earlier pass of the
+routing (SIGNOFF PASS each). The next CI run gives every row at every corner
+in its report.
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| gain_error_x16 (trim's x16 pair) | -0.88 % | not run | -0.88 % |
+| noise_x16, noise_cds | 94.1 uVrms, 122.3 uVrms (before the precharge) | not run | not run |
+| wake, first_row_error, ramp_deviation | 0.37 us, +0.11 LSB, -0.026 LSB | not run | not run |
+| reset_window_x16 (project) | 25.1 counts (pending) | 26.2 counts (pending) | 23.9 counts |
+| dark_code_x16_m4 (project) | -40 codes (pending) | clipped (pending) | clipped (pending) |
+| phase_margin_x1 | 71.3 deg | in CI | in CI |
+| phase_margin_autozero, phase_margin_ramp_ref | 87.3 deg, 67.4 deg | not run | not run |
+
+On that earlier pass the column amplifier was 11 963 um2 with 653 fF of
+extracted wiring, and the comparator 3 210 um2. The x16 gain at tt (noise bench, midband) is 15.57
+extracted against 15.94 on the schematic.
+
 ## The real pixel's swing
 
 A soft-reset NMOS pixel cannot take the column a full volt below its reset
@@ -107,6 +131,9 @@ every corner (column 0.48 V at slow).
 
 ## Things no row covers
 
+- The pixel's reset edge is slowed to about 60 ns by a resistor in its rst
+  line, which serves one pixel here. In an array the edge must come from the
+  row driver's slew rate instead.
 - The ramp slope follows vdda one for one after the trim (the reference is
   f Csc times a fraction of vdda), so a change of supply needs a new trim.
 - The specification's lump of other columns is a linear 10 pF. Real
@@ -116,9 +143,9 @@ every corner (column 0.48 V at slow).
   transient, so both noise figures are estimates from `.noise`: the plain
   integral that the specification names, and beside it the same spectrum
   weighted by |2 sin(pi f T)|^2 for the CDS (T = 2.32 us at M = 1).
-- After power-on the ramp reference settles from cold in 6.0 to 8.6 us, so
-  the logic is ready 800 cycles after power-on reset, against 150 after a
-  wake.
+- After power-on the primed ramp reference is within 0.2 % by 3.5 us at the
+  three corners in its block bench, with a thin margin at tt (+0.185 %), and
+  the followers' offsets under mismatch are not simulated.
 
 ## Running it
 
@@ -138,18 +165,20 @@ make crossings  # each block's shortest bench at the crossings, once, into doc/c
 .ci/run         # installs what CI uses, then make check: RTL and netlist, pytest, signoff run on every configuration
 ```
 
-`make check` is the test command that CI calls. It runs `signoff run` on
+`make check` is the test command that CI calls. It draws the column
+amplifier and the comparator (`make layout`), then runs `signoff run` on
+`signoff/kumsel_colamp.toml` and `signoff/kumsel_comparator.toml` (kind
+analog: DRC, LVS, extraction and the stability row of each drawn block) and on
 `signoff/kumsel.toml` (kind models: every row of the specification and the
-project's own rows), `signoff/kumsel_colamp.toml` and
-`signoff/kumsel_comparator.toml` (kind analog: the drawn blocks, whose layouts
-do not exist yet). The run above took 97 minutes (5807 s) on 8 cores, against
-the 75-minute limit and the 30-minute aim, and ended SIGNOFF FAIL on four
-items that were not yet on the pending list (offset_sigma's stopped sample,
-dark_code_x16_m4 and the two real-pixel rows), which it now holds. Its longest
-benches are trim (two stages of whole-column decks a corner) and cms, which
-signoff starts after the 30 mismatch samples of conv. Every whole-column bench
-waits 8 us after power-on for the ramp reference, which is the largest share
-(listed in `signoff/pending`).
+project's own rows, with both drawn blocks simulated from their extracted
+netlists). The layout scripts need gdstk, which CI installs in a venv of its
+own (`LAYOUT_PYTHON`). The last whole CI run on record (with the drawn blocks
+in their first version) took 99.5 minutes (5970 s) on 8 cores, against the
+75-minute limit and the 30-minute aim, and ended SIGNOFF FAIL on the trim at
+slow and the x16 reset crossing, which cases L1 and L4 of the design review
+trace. Most of its time went to whole-column benches waiting 8 us after
+power-on for the ramp reference. With the precharge, rows start at 4.4 us; the
+time of the next run is to be taken from CI (listed in `signoff/pending`).
 
 ## How the column converts
 
@@ -187,8 +216,11 @@ into a state with amp_rst, az and settle asserted. After pd falls the reset is
 released through two flops, settle falls 100 cycles later and ready rises at
 150 cycles; a start before ready is refused. While settle is high the DAC runs
 on its held, filtered gate while the reference loop recovers, and the column
-load's gate filter is bypassed. After power-on reset the same sequence takes
-200 and 800 cycles, because the reference then starts from cold. The
+load's gate filter is bypassed. After power-on reset the reference starts from
+cold: prime precharges the DAC's gate filter from the loop's own gate for the
+first 170 cycles, settle falls at 120 and ready rises at 400 cycles
+(`doc/notes/ramp-reference-cold-start.md`). The counts start at power-on
+reset on vddd, so that reset must be released once vdda is up. The
 reset-type controls (amp_rst, az, hold, ramp_rst) leave the logic active low,
 so an all-zero logic word holds the analog in reset.
 
@@ -213,6 +245,7 @@ so an all-zero logic word holds the analog in reset.
 | sck_o | 1 | out | 12.5 MHz ramp reference clock |
 | trim_o | 6 | out | ramp trim |
 | settle_o | 1 | out | bias filter bypass and held DAC gate, high after power-on and a wake |
+| prime_o | 1 | out | ramp reference precharge, after power-on reset only, low in power-down |
 | ready_o | 1 | out | woken; a start is taken |
 | done_o, clip_o | 1 each | out | result valid (one cycle), clipped |
 | code_o | 12 | out | M(Ns - Nr), two's complement |
@@ -220,9 +253,10 @@ so an all-zero logic word holds the analog in reset.
 ## Trim
 
 `python3 -m kumsel.trim` runs as the sign-off bench `trim` at each corner. It
-measures the test pixel's follower, converts its 10 % and 90 % levels at x1 and
-M = 1 with trim code 32, sets the code that brings their span to 204.8 codes,
-and converts the pair again. The x16 pair and the 50 % level then give the
+measures the test pixel's follower, converts its 10 % and 80 % levels at x1 and
+M = 1 with trim code 32, sets the code that brings their span to 179.2 codes,
+and converts the 10 % and 90 % pair again. At the trim's slowest slope a 90 %
+level at code 32 would cross after the end of the 256-count ramp. The x16 pair and the 50 % level then give the
 gain errors and the 50 % code's distance from the line through the other two.
 With the same code it converts the real pixel at charges of 10, 50 and 90 % of
 full scale (45 uV/e- at the floating diffusion times the follower's measured
@@ -239,6 +273,7 @@ with an error.
 | `flow/` | the Yosys script that maps the logic to sg13g2 cells, and the writer of its SPICE netlist |
 | `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges), the bench photodiode and their post-processing; `benches/blocks/` holds the blocks' shortest benches for the crossings |
 | `kumsel/` | measurements, the trim, the loop bench, the wake figures and the crossings runner |
+| `layout/` | the layout scripts of the column amplifier and the comparator on the kit's PCells, and the plot of each (`doc/img/`) |
 | `tests/` | pytest cases, directed Icarus benches for the logic, the code-read cases with their generator, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table, the crossings table and one note for each design failure met |

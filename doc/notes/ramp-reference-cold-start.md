@@ -1,8 +1,9 @@
 # Ramp reference from cold
 
-The ramp generator still has no power-on start-up of its own. From cold it takes
-about 5 us at tt before the DAC current is within 0.2 %, so the logic's 800-cycle
-power-on wait stays. This note records what holds it back and what was tried.
+Without help the ramp generator takes 5 to 8.6 us from cold before the DAC
+current is within 0.2 %, and the logic used to wait 800 cycles after power-on
+for it. A precharge driven by a `prime` input now brings that under 3.5 us
+(last section). This note records what held it back and what was tried.
 
 ## What was seen
 
@@ -64,7 +65,7 @@ probably because of the SC load and the short resistors' heads. The replica stop
 (2.6163 V held, final 2.6225 V). No corner, wake, loop or power-down run was made
 on it.
 
-## Next steps
+## What was learned for the next attempt
 
 - vsc needs a precharge to within a few mV of its loaded mean. One option is to
   tie vsc to vref itself and speed the main divider up only while the timer is high.
@@ -79,3 +80,34 @@ on it.
 - A `prime` input after `settle` also breaks `kumsel/loop.py`, whose ramp loop
   deck instantiates rampgen with a fixed list of nodes. The timer above needs no
   new port.
+
+## The precharge that works
+
+`prime` is a logic output, high from power-on reset for 170 cycles and never
+after a wake, and off in power-down. While it is high two followers fed from
+ibias copy vg onto vgp (5 uA, and only while settle is also high) and vgp onto
+vgd (10 uA). settle falls first, at 120 cycles, so vgp is let go while vgd is
+still held, and the sck ripple that vgp carries at that moment dies out
+through Rpre instead of being sampled onto vgd. The vgd follower's loads are
+two 128/2 um PMOS at the density of the reference device, which keeps its
+offset near zero. Each follower's input switch opens before its tail stops, so
+the input devices' gate charge stays off vg and vgp. An extra OTA tail current
+was tried and dropped: it moved the OTA's balance point (vsc about 5 mV high at
+slow), and a separate boost amplifier made the loop ring at slow.
+
+DAC current error after the supplies start, ramp generator block bench
+(`benches/blocks/ramp_wake.sp`, plain ngspice at the three corners, settle
+falling at 1.5 us and prime at 2.0 us), 2026-12-22:
+
+| corner | 2.0 us | 2.5 us | 3.0 us | 3.5 us | 4.0 us |
+|---|---|---|---|---|---|
+| tt | +1.10 % | +0.778 % | +0.396 % | +0.185 % | +0.092 % |
+| slow | -0.114 % | -0.004 % | +0.005 % | +0.002 % | +0.004 % |
+| fast | -9.57 % | -1.58 % | -0.326 % | -0.143 % | -0.065 % |
+
+The wake figures moved by less than 0.02 % of current, the settled current by
++0.003 %, and the block's power-down supply current at fast from 2.10 to
+2.28 nA. The logic is ready 400 cycles after power-on (about 4.3 us in the
+benches, whose clock starts at 0.3 us), so every whole-column bench starts
+its first row at 4.4 us instead of 8.4 us. The margin at tt is thin, and the
+followers' offsets under mismatch were not simulated.
