@@ -10,8 +10,8 @@ CMS modes: x16 mid-scale on the test pixel at M = 1, 2 and 4
 .param v_reset=2.2 v_step=36m
 .include benches/rig.sp
 
-* 100 MHz bench clock once the supplies are up, power-down low
-Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
+* the logic's 100 MHz digital clock, power-down low
+.include benches/clock_ideal.sp
 Vpd pd_src 0 0
 
 * configuration: x16, test pixel, trim 32, M = 1 then 2 then 4
@@ -48,8 +48,8 @@ set num_threads=1
 * xtrtol keeps the analog step control that XSPICE devices otherwise tighten
 option method=gear xtrtol=7 klu
 save v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-* the rows end near 14.8, 24.9 and 42.1 us
-tran 1n 38.3u 0 10n
+* the rows end near 10.8, 20.9 and 38.1 us
+tran 1n 38.3u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata cms.dat v(done) v(clip) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)

@@ -10,8 +10,8 @@ Dark conversion at M = 1 and x1: offset from crossing times and the reset crossi
 .include benches/config.sp
 Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} {t_start+20.2n} 0)
 
-* 100 MHz bench clock once the supplies are up, power-down low
-Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
+* the logic's 100 MHz digital clock, power-down low
+.include benches/clock_ideal.sp
 Vpd pd_src 0 0
 
 * dark photodiode
@@ -28,7 +28,7 @@ set num_threads=1
 option method=gear xtrtol=7 klu
 save v(run_d) v(comp)
 * the signal ramp starts 368 cycles after the start; 45 counts of it are kept
-tran 1n 8.53u 0 10n
+tran 1n 8.53u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata conv.dat v(run_d) v(comp)

@@ -7,6 +7,7 @@ from kumsel import frame, measure  # noqa: E402
 
 try:
     supply = frame.supply_from_env()
+    measure.check_cosim_log(frame.data_path("run.log"))
     codes = frame.read_codes(measure.read_table(frame.data_path("cms.dat")), 3, supply)
     results = dict(zip((1, 2, 4), codes))
     error = measure.worst_ratio_error_pct(results)

@@ -7,6 +7,7 @@ from kumsel import frame, measure  # noqa: E402
 
 try:
     supply = frame.supply_from_env()
+    measure.check_cosim_log(frame.data_path("run.log"))
     row = frame.row_crossings(measure.read_table(frame.data_path("conv.dat")), 1, supply, cut=True)
 except measure.MeasureError as error:
     sys.exit(f"post_conv: {error}")

@@ -12,7 +12,7 @@ Dark M = 4 row at x16, its power, then power-down current
 * start held from the wake until the logic is ready to take it
 Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} {vddd} {t_wake+2.0502u} 0)
 
-Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
+.include benches/clock_gate.sp
 * pd edges take 2 ns: with 0.2 ns the tt power deck stopped on the first
 * edge with 'timestep too small', as the held bias branches opened
 Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+2n} {vddd} {t_wake} {vddd} {t_wake+2n} 0

@@ -1,8 +1,13 @@
 * Whole-column rig: supplies, the macro, and its logic in d_cosim
 *
-* The deck drives clk_src, pd_src, fd_in and vtest, and the logic's inputs
+* The deck drives pd_src, fd_in and vtest, and the logic's inputs
 * rstn_a start_a load_a m1_a m0_a g1_a g0_a t5_a .. t0_a test_a at vddd levels
-* (benches/config.sp does that for one frame).
+* (benches/config.sp does that for one frame). It also includes one of the two
+* clocks, which drive clk_src and the logic's clock dclk:
+* benches/clock_gate.sp, the bench clock through the macro's clock gate, for
+* benches in which pd moves, or benches/clock_ideal.sp, a digital clock
+* straight into the logic with the macro's clk pin held low, for benches that
+* hold pd low throughout.
 * Every run starts as a power-on: with all sources at zero the operating point
 * is trivial, where the switched-capacitor reference and the held nodes of a
 * running macro have none that ngspice finds reliably.
@@ -22,8 +27,8 @@ Xk vdda vddd 0 clk gclk pd
 + fd_in vtest comp kumsel
 
 * logic inputs
-Ain [gclk rstn_a pd start_a comp load_a m1_a m0_a g1_a g0_a t5_a t4_a t3_a t2_a t1_a t0_a test_a]
-+ [dclk drstn dpd dstart dcomp dload dm1 dm0 dg1 dg0 dt5 dt4 dt3 dt2 dt1 dt0 dtest] to_logic
+Ain [rstn_a pd start_a comp load_a m1_a m0_a g1_a g0_a t5_a t4_a t3_a t2_a t1_a t0_a test_a]
++ [drstn dpd dstart dcomp dload dm1 dm0 dg1 dg0 dt5 dt4 dt3 dt2 dt1 dt0 dtest] to_logic
 * one threshold: between in_low and in_high the bridge gives X, and 0 to X to 1
 * would reach the logic as two rising edges
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p

@@ -10,7 +10,7 @@ Wake from power-down: settling, then the first row after wake against a settled 
 .include benches/rig.sp
 .include benches/config.sp
 
-Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)
+.include benches/clock_gate.sp
 * pd edges take 2 ns: with 0.2 ns the tt power deck stopped on the first
 * edge with 'timestep too small', as the held bias branches opened
 Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+2n} {vddd} {t_wake} {vddd} {t_wake+2n} 0)

@@ -23,7 +23,7 @@ XL3 vdda vddd vss rst_d rst_drive kumsel_line
 * its reset level before the column could follow, and the follower's gate then
 * lifted FD above it, where a soft reset cannot pull it back down.
 XRrst rst_drive rst vss rhigh w=0.5u l=6u b=49 ; about 1 Mohm
-XCw_rst rst vss cparasitic c=20f
+XCw_rst rst vss cparasitic c=20f ; lumped load of the rst line, with XRrst the 60 ns edge
 XL4 vdda vddd vss tx_d tx kumsel_line
 XL5 vdda vddd vss amp_rst_nd amp_rst kumsel_line_n
 XL6 vdda vddd vss az_nd az kumsel_line_n

@@ -461,6 +461,33 @@ Later cases
        ``tests/logic/sequence_tb.sv`` (prime after power-on only, off in
        power-down); every whole-column bench starts at 4.4 us.
 
+   * - E10
+     - With both blocks extracted the CI took 110 minutes against the
+       75-minute limit. A conv frame took 454 s of CPU, 37 time points a
+       clock cycle, most of them at the bench clock's PULSE breakpoints and
+       the clock gate's edges.
+     - minor
+     - Benches that keep pd low (conv, cms, the trim) clock the logic from a
+       digital oscillator with the macro's clk pin low, at a 1 ns maximum
+       step; wake and power keep the clock through the gate. A conv frame
+       takes 0.46 of the CPU with the offset within 0.001 LSB on the same
+       row start (``doc/notes/simulation-time.md``).
+     - Post-processing fails on a 'time reversal' of the co-simulated logic
+       (``tests/test_measure.py``); ci_time in ``signoff/pending`` until a CI
+       run lands within the limit.
+   * - E11
+     - With the digital clock the trim's x16 pair at tt stopped with
+       'timestep too small' at a tx edge, and its first conversion at fast
+       at an sck edge where the sck level shifter flips.
+     - minor
+     - A trim conversion that stops so runs again at a 0.5 ns maximum step,
+       then with reltol 1e-4, then with both, and counts it in the figure
+       reruns (reruns.log lists each); a fourth stop
+       fails the trim. A smoother bench photodiode was tried and dropped: it
+       moved the dark offset by 4 LSB (``doc/notes/timestep-stops.md``).
+     - ``tests/test_trim.py`` (reruns, their numerics, the fourth stop and
+       other failures); the trim at every corner in CI.
+
 The precharge (E2) and the reset edge (E1) were reviewed by a reviewer who had
 only the specification and the plan with the two changes, after they were
 drawn up and before they were signed off. Its findings:

@@ -33,6 +33,22 @@ def read_table(path):
     return columns
 
 
+COSIM_STEP_BACK = "time reversal"
+
+
+def check_cosim_log(path):
+    """A co-simulated run whose logic was asked to step back in time has lost
+    events (benches/clock_ideal.sp), so its waveform gives no figure."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    count = text.count(COSIM_STEP_BACK)
+    if count:
+        raise MeasureError(f"{path}: the co-simulated logic was asked to step back in time {count} times")
+
+
 def crossings(time, value, level, rising=True):
     """Times where value passes level in one direction, linearly interpolated."""
     if len(time) != len(value) or len(time) < 2:

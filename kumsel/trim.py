@@ -32,6 +32,13 @@ CONVERSION_GAIN = 45e-6 # volts at the floating diffusion for one electron
 LIGHT_AT = 0.6e-6       # after the row's photodiode reset, before its transfer
 LIGHT_FOR = 100e-9
 ELECTRON = 1.602177e-19
+# The kit's MOS models stop some decks with 'timestep too small' where a level
+# shifter flips (doc/notes/timestep-stops.md). A
+# conversion that stops so is run again with a smaller maximum step, then with
+# a tighter reltol, then with both; every rerun is reported, and the fourth
+# stop fails the trim.
+NUMERICS = (("1n", ""), ("0.5n", ""), ("1n", " reltol=1e-4"), ("0.5n", " reltol=1e-4"))
+STOPPED = "Timestep too small"
 
 
 class TrimError(RuntimeError):
@@ -126,6 +133,32 @@ class Corner:
             raise TrimError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
         return log
 
+    def note_rerun(self, text):
+        """Keep a rerun in reruns.log of the run folder; the count is printed
+        as the figure reruns (signoff takes any error output as a failure)."""
+        self.reruns = getattr(self, "reruns", 0) + 1
+        with open(os.path.join(self.folder, "reruns.log"), "a") as handle:
+            handle.write(text + "\n")
+
+    def run_conversion(self, name, lines):
+        """Run a conversion deck whose lines hold @MAX_STEP@ and @OPTIONS@; a
+        run that stops with 'timestep too small' is repeated with the next
+        numerics, and the run's log is returned."""
+        for attempt, (max_step, options) in enumerate(NUMERICS):
+            try:
+                return self.run(name, [line.replace("@MAX_STEP@", max_step).replace("@OPTIONS@", options)
+                                       for line in lines])
+            except TrimError:
+                log = os.path.join(self.folder, f"{name}.log")
+                if attempt + 1 == len(NUMERICS) or not stopped_on_step(log):
+                    raise
+                kept = os.path.join(self.folder, f"{name}.stopped{attempt + 1}.log")
+                os.replace(log, kept)
+                nxt = NUMERICS[attempt + 1]
+                self.note_rerun(f"{name} stopped with '{STOPPED}' (log {kept}); "
+                                f"run again with maximum step {nxt[0]}{nxt[1]}")
+        raise TrimError(f"{name}: no numerics left")
+
     def follower_sweep(self):
         """Column voltage against the test pixel gate, with the bias and column load."""
         lines = self.common("Test pixel follower sweep") + [
@@ -178,7 +211,7 @@ class Corner:
         columns = "v(done) v(clip) " + " ".join(f"v(c{i})" for i in range(11, -1, -1))
         lines = self.common(f"Trim conversions {name}") + [
             f".include {rig_copy}",
-            "Vclk clk_src 0 PULSE(0 {vddd} 300n 0.1n 0.1n 4.9n 10n)",
+            f".include {self.root}/benches/clock_ideal.sp",
             "Vpd pd_src 0 0",
             f".include {self.root}/benches/photodiode.sp",
             "Xpd fd_in tx_d light 0 photodiode",
@@ -193,14 +226,23 @@ class Corner:
             "Vvt vtest_src 0 PWL(" + " ".join(vtest) + ")",
             "Rvt vtest_src vtest 1k",
             ".control", "set num_threads=1",
-            "option method=gear xtrtol=7 klu",
+            "option method=gear xtrtol=7 klu@OPTIONS@",
             f"save {columns}",
-            f"tran 1n {stop:.6g} 0 10n",
+            f"tran 1n {stop:.6g} 0 @MAX_STEP@",
             "set wr_singlescale", "set wr_vecnames",
             f"wrdata {data} {columns}", ".endc"]
-        self.run(name, lines)
+        measure.check_cosim_log(self.run_conversion(name, lines))
         table = measure.read_table(os.path.join(self.folder, data))
         return frame.read_codes(table, frames, self.supply)
+
+
+def stopped_on_step(log):
+    """True where an ngspice log says the transient stopped on its time step."""
+    try:
+        with open(log, errors="replace") as handle:
+            return STOPPED in handle.read()
+    except OSError:
+        return False
 
 
 def trim(corner):
@@ -228,6 +270,7 @@ def trim(corner):
 
     return {
         "code": code,
+        "reruns": getattr(corner, "reruns", 0),
         "slope_mid_code": MID_SPAN / span_mid,
         "span_mid_code": span_mid,
         "span_x1": high1 - low1,

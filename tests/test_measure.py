@@ -236,3 +236,15 @@ def test_ramp_counts_comparator_high_at_the_start_counts_zero():
     assert measure.value_at([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 2.0) == pytest.approx(4.0)
     with pytest.raises(measure.MeasureError):
         measure.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+def test_cosim_log_step_back_fails_and_clean_log_passes(tmp_path):
+    clean = tmp_path / "clean.log"
+    clean.write_text("No. of Data Rows : 100\nNote: Simulation executed from .control section\n")
+    measure.check_cosim_log(str(clean))
+    bad = tmp_path / "bad.log"
+    bad.write_text("Error: time reversal (3e-07->2.98e-07) in Icarus Shim VPI!\nNo. of Data Rows : 100\n")
+    with pytest.raises(measure.MeasureError, match="1 times"):
+        measure.check_cosim_log(str(bad))
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.check_cosim_log(str(tmp_path / "missing.log"))

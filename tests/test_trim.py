@@ -143,3 +143,61 @@ def test_trim_x16_error_comes_from_the_x16_pair():
 def test_trim_slow_ramp_raises_the_code():
     assert trim.trim(ModelCorner(slope_at_32=1.0))["code"] == 32
     assert trim.trim(ModelCorner(slope_at_32=0.97))["code"] > 32
+
+
+class StepStops(trim.Corner):
+    """A corner whose ngspice runs are replaced: the first `stops` runs stop on
+    their time step (or fail otherwise), the next one succeeds."""
+
+    def __init__(self, folder, stops, other_failure=False):
+        self.folder = str(folder)
+        self.stops = stops
+        self.other_failure = other_failure
+        self.decks = []
+
+    def run(self, name, lines):
+        self.decks.append(lines)
+        log = os.path.join(self.folder, f"{name}.log")
+        with open(log, "w") as handle:
+            if len(self.decks) <= self.stops:
+                handle.write("Error: incomplete or empty netlist\n" if self.other_failure else
+                             "doAnalyses: TRAN:  Timestep too small; time = 1.8e-06\n")
+                raise trim.TrimError("ngspice failed")
+            handle.write("No. of Data Rows : 10\n")
+        return log
+
+
+DECK = ["option method=gear xtrtol=7 klu@OPTIONS@", "tran 1n 10u 0 @MAX_STEP@"]
+
+
+def test_conversion_rerun_after_a_step_stop(tmp_path, capsys):
+    corner = StepStops(tmp_path, stops=2)
+    log = corner.run_conversion("pair", DECK)
+    assert log.endswith("pair.log")
+    assert [deck[1] for deck in corner.decks] == ["tran 1n 10u 0 1n", "tran 1n 10u 0 0.5n", "tran 1n 10u 0 1n"]
+    assert corner.decks[2][0] == "option method=gear xtrtol=7 klu reltol=1e-4"
+    assert corner.decks[0][0] == "option method=gear xtrtol=7 klu"
+    assert (tmp_path / "pair.stopped1.log").exists() and (tmp_path / "pair.stopped2.log").exists()
+    assert capsys.readouterr().err == ""
+    assert corner.reruns == 2
+    assert (tmp_path / "reruns.log").read_text().count("Timestep too small") == 2
+
+
+def test_conversion_fourth_step_stop_and_other_failures_fail(tmp_path):
+    last = StepStops(tmp_path, stops=4)
+    with pytest.raises(trim.TrimError):
+        last.run_conversion("pair", DECK)
+    assert last.decks[3] == ["option method=gear xtrtol=7 klu reltol=1e-4", "tran 1n 10u 0 0.5n"]
+    other = StepStops(tmp_path, stops=1, other_failure=True)
+    with pytest.raises(trim.TrimError):
+        other.run_conversion("pair", DECK)
+    assert len(other.decks) == 1
+
+
+def test_stopped_on_step_reads_the_log(tmp_path):
+    log = tmp_path / "a.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")
+    assert trim.stopped_on_step(str(log))
+    log.write_text("No. of Data Rows : 10\n")
+    assert not trim.stopped_on_step(str(log))
+    assert not trim.stopped_on_step(str(tmp_path / "missing.log"))

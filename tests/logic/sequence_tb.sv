@@ -140,6 +140,20 @@ module sequence_tb;
 
     check(ramp_starts == 12, $sformatf("ramp starts counted: %0d", ramp_starts));
     check(sck_phase_misses == 0, $sformatf("%0d ramps started at another sck phase", sck_phase_misses));
+
+    // power-down during power-on: no precharge while pd is high, and the whole
+    // power-on sequence (precharge, long settle and ready) runs again after it
+    @(negedge clk) rst_n = 1'b0;
+    #20 rst_n = 1'b1;
+    repeat (50) @(posedge clk);
+    #3 pd = 1'b1;
+    #1 check(!prime, "no precharge in power-down during power-on");
+    #300 pd = 1'b0;
+    powered_at = 0;
+    repeat (PowerOnSettle - 5) @(posedge clk) powered_at++;
+    #1 check(prime && settle, "precharge and settle again after a power-down during power-on");
+    while (!ready) @(posedge clk) powered_at++;
+    check(powered_at >= PowerOnCycles, $sformatf("ready %0d cycles after a power-down during power-on", powered_at));
     $display("%0d passed, %0d failed", checks - failures, failures);
     $finish;
   end

@@ -90,22 +90,37 @@ its reason. CI prints it.
 
 ### Extracted
 
-Both drawn blocks now enter every whole-column bench as their C-only
-extraction. These figures are from `signoff sim signoff/kumsel.toml BENCH
---corner C` on the design as committed here (2026-12-22), and from
-`signoff run` of the two block configurations on an earlier pass of the
-routing (SIGNOFF PASS each). The next CI run gives every row at every corner
-in its report.
+Both drawn blocks enter every whole-column bench as their C-only extraction.
+Two sets of figures, each naming its run:
 
-| row | tt | slow | fast |
-|---|---|---|---|
-| gain_error_x16 (trim's x16 pair) | -0.88 % | not run | -0.88 % |
-| noise_x16, noise_cds | 94.1 uVrms, 122.3 uVrms (before the precharge) | not run | not run |
-| wake, first_row_error, ramp_deviation | 0.37 us, +0.11 LSB, -0.026 LSB | not run | not run |
-| reset_window_x16 (project) | 25.1 counts (pending) | 26.2 counts (pending) | 23.9 counts |
-| dark_code_x16_m4 (project) | -40 codes (pending) | clipped (pending) | clipped (pending) |
-| phase_margin_x1 | 71.3 deg | in CI | in CI |
-| phase_margin_autozero, phase_margin_ramp_ref | 87.3 deg, 67.4 deg | not run | not run |
+- CI: `.ci/run` from a clean clone of bd4acf6 on this machine, 2026-12-22,
+  with the bench clock through the macro's gate in every bench. The run was
+  stopped after 86 minutes with the conv samples, cms and the slow power run
+  unfinished; the figures are from the reports of the benches that had ended.
+- sim: `signoff sim signoff/kumsel.toml BENCH --corner tt` on the design as
+  committed here, with the digital logic clock in conv, cms and the trim
+  (2026-12-23).
+
+| row | tt | slow | fast | run |
+|---|---|---|---|---|
+| inl_mid | 0.0 LSB | 0.5 LSB | 0.0 LSB | CI |
+| gain_error_x1 | +0.59 % | +0.10 % | +0.59 % | CI |
+| gain_error_x16 | -0.88 % | -0.88 % | -0.88 % | CI |
+| pixel_transfer_span (project) | -0.88 % | -4.30 % (pending) | +1.56 % | CI |
+| pixel_transfer_inl (project) | -0.5 LSB | 2.0 LSB | 0.0 LSB | CI |
+| wake, first_row_error, ramp_deviation | 0.37 us, +0.11 LSB, -0.026 LSB | 0.35 us, +0.10 LSB, -0.027 LSB | 1.05 us, +0.09 LSB, -0.026 LSB | CI |
+| phase_margin_x1, _autozero, _ramp_ref | 71.3, 87.3, 67.4 deg | 70.7, 86.8, 67.4 deg | 72.0, 88.2, 67.2 deg | CI |
+| reset_window_x16 (project) | 25.1 counts (pending) | 26.2 counts (pending, signoff sim 2026-12-22) | 23.9 counts | CI |
+| dark_code_x16_m4 (project) | -40 codes (pending) | -104, clipped (pending, signoff sim 2026-12-22) | -96, clipped (pending) | CI |
+| offset_sigma | 0.060 LSB over 30 of 30 samples (mean -0.70 LSB) | tt only | tt only | sim |
+| cms_modes | 0.86 % (codes 116, 234, 466) | tt only | tt only | sim |
+| noise_x16, noise_cds | 94.1 uVrms, 122.3 uVrms (signoff sim 2026-12-22, before the precharge) | tt only | tt only | sim |
+
+With the digital logic clock the trim gave, in `signoff sim` at slow and
+fast (2026-12-23): gain_error_x1 -0.88 % and +0.10 %, gain_error_x16 -1.86 %
+and -1.37 %, inl_mid 0.5 and -0.5 LSB, pixel span -4.79 % (pending) and
++1.56 %, pixel INL 0.5 and 0.0 LSB. Its tt run reported a rerun of the x16
+pair as an error (doc/notes/timestep-stops.md), so tt has no figures from it.
 
 On that earlier pass the column amplifier was 11 963 um2 with 653 fF of
 extracted wiring, and the comparator 3 210 um2. The x16 gain at tt (noise bench, midband) is 15.57
@@ -172,13 +187,16 @@ analog: DRC, LVS, extraction and the stability row of each drawn block) and on
 `signoff/kumsel.toml` (kind models: every row of the specification and the
 project's own rows, with both drawn blocks simulated from their extracted
 netlists). The layout scripts need gdstk, which CI installs in a venv of its
-own (`LAYOUT_PYTHON`). The last whole CI run on record (with the drawn blocks
-in their first version) took 99.5 minutes (5970 s) on 8 cores, against the
-75-minute limit and the 30-minute aim, and ended SIGNOFF FAIL on the trim at
-slow and the x16 reset crossing, which cases L1 and L4 of the design review
-trace. Most of its time went to whole-column benches waiting 8 us after
-power-on for the ramp reference. With the precharge, rows start at 4.4 us; the
-time of the next run is to be taken from CI (listed in `signoff/pending`).
+own (`LAYOUT_PYTHON`). The CI run of bd4acf6 (the drawn blocks in every bench, the ramp
+reference precharged) took 110 minutes (6597 s) on 8 cores against the
+75-minute limit and the 30-minute aim, and ended SIGNOFF FAIL. One conv frame
+of it took 454 s of CPU, most of it at the bench clock's edges. conv, cms and
+the trim now clock the logic from a digital oscillator with the macro's clk
+pin held low, which they may because they keep pd low and the macro's clock
+gate then passes the clock unchanged (`benches/clock_ideal.sp`); wake and
+power keep the bench clock through the gate. A conv frame then takes 0.46 of
+the CPU with the same offset (doc/notes/simulation-time.md). The time of the
+whole run with that change is read from CI (`signoff/pending`, ci_time).
 
 ## How the column converts
 
@@ -271,7 +289,7 @@ with an error.
 | `circuits/` | one leaf block a file, and `kumsel.sp` with the levels above and their wire loads |
 | `rtl/` | the control logic and its d_cosim wrapper |
 | `flow/` | the Yosys script that maps the logic to sg13g2 cells, and the writer of its SPICE netlist |
-| `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges), the bench photodiode and their post-processing; `benches/blocks/` holds the blocks' shortest benches for the crossings |
+| `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges), its two clocks (through the macro's gate, or digital into the logic), the bench photodiode and their post-processing; `benches/blocks/` holds the blocks' shortest benches for the crossings |
 | `kumsel/` | measurements, the trim, the loop bench, the wake figures and the crossings runner |
 | `layout/` | the layout scripts of the column amplifier and the comparator on the kit's PCells, and the plot of each (`doc/img/`) |
 | `tests/` | pytest cases, directed Icarus benches for the logic, the code-read cases with their generator, and the planted faults |

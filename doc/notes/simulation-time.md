@@ -19,3 +19,45 @@ are unchanged (the loop bench gives the same 60 degrees). The same frame then
 took 437 s (35,400 points). That is still seven times the plan, so the frame
 time stays on the pending list as a project item. The level shifters with their
 kit buffers are now the largest share, the six static trim lines included.
+
+## The bench clock (2026-12-23)
+
+**Seen.** With both drawn blocks extracted and the ramp reference precharged,
+the same dark frame (`benches/conv.sp` at tt, cut at 8.53 us, plain ngspice on
+one thread, seed 1 of the mismatch run) took 454 s of CPU for 31,785 time
+points, 37 a clock cycle. The last CI run took 110 minutes, 30 such frames
+for `offset_sigma` among them.
+
+**Cause.** The bench clock. Each edge of its PULSE source is a breakpoint after
+which ngspice cuts the step, and the kit cells of the macro's clock gate then
+need points of their own. Runs of the same deck, each changing one thing:
+
+| clock | CPU | points | dark offset |
+|---|---|---|---|
+| PULSE, 0.1 ns edges, through the macro's gate (as built) | 454 s | 31,785 | -0.699 LSB |
+| same, start moved 5 ns so the row starts a cycle later | 474 s | 31,752 | -0.736 LSB |
+| PULSE with 1 ns edges, through the gate | 490 s | 26,628 | |
+| PULSE with 0.5 ns edges, through the gate | 512 s | 28,716 | |
+| triangle of 5 ns edges, through the gate | 621 s | 37,032 | |
+| PULSE straight into the logic's input bridge | 310 s | 27,760 | -0.730 LSB |
+| digital oscillator from 0 s, 10 ns maximum step | 204 s | 9,468 | 42 'time reversal' errors |
+| the same with the start moved 5 ns | | | the logic never started a row |
+| digital oscillator from 0 s, 1 ns maximum step | 235 s | 14,950 | -0.572 LSB |
+| digital oscillator from 300 ns, 1 ns maximum step | 210 s | 14,768 | -0.737 LSB |
+| digital NAND loop, 10 ns maximum step | | | 'time reversal' errors at once |
+
+The 1, 0.5 and 5 ns runs went three at a time, the rest one or two at a time.
+Slower edges do not help, and the breakpoints cost more than the gate. A
+digital clock removes both. Its events may come ahead of a time point that the
+analog solver then rejects, and the Icarus logic cannot step back. That is
+harmless at a 1 ns maximum step in these runs and fatal at 10 ns. The clock
+that starts at 0 s instead of 300 ns ran the power-on counters 30 cycles early,
+which moved the first row's offset by 0.13 LSB. The oscillator started at
+300 ns matches the gate clock to 0.001 LSB on the same row start.
+
+**Fix.** `benches/clock_ideal.sp` clocks the logic from a digital oscillator
+enabled at 292 ns and holds the macro's clk pin low, for the benches that keep
+pd low (conv, cms and the trim's conversions). They run at a 1 ns maximum
+step and their post-processing fails on a 'time reversal' in the log.
+`benches/clock_gate.sp` keeps the bench clock through the macro's gate for
+wake and power, where pd moves and the gate stops the logic.
