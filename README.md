@@ -121,6 +121,11 @@ fast (2026-12-23): gain_error_x1 -0.88 % and +0.10 %, gain_error_x16 -1.86 %
 and -1.37 %, inl_mid 0.5 and -0.5 LSB, pixel span -4.79 % (pending) and
 +1.56 %, pixel INL 0.5 and 0.0 LSB. Its tt run reported a rerun of the x16
 pair as an error (doc/notes/timestep-stops.md), so tt has no figures from it.
+In the `.ci/run` of af101b2 (2026-12-23) the trim gave the same figures at
+slow and fast, and at tt, after two reruns of the x16 pair, gain_error_x1
++0.59 %, gain_error_x16 -0.88 %, inl_mid 0.0 LSB, pixel span -0.88 % and pixel
+INL -0.5 LSB; offset_sigma read 0.060 LSB over 30 of 30 samples and cms_modes
+0.86 %; reset_window read 19.76 and 21.62 counts at tt and slow.
 
 On that earlier pass the column amplifier was 11 963 um2 with 653 fF of
 extracted wiring, and the comparator 3 210 um2. The x16 gain at tt (noise bench, midband) is 15.57
@@ -195,8 +200,13 @@ the trim now clock the logic from a digital oscillator with the macro's clk
 pin held low, which they may because they keep pd low and the macro's clock
 gate then passes the clock unchanged (`benches/clock_ideal.sp`); wake and
 power keep the bench clock through the gate. A conv frame then takes 0.46 of
-the CPU with the same offset (doc/notes/simulation-time.md). The time of the
-whole run with that change is read from CI (`signoff/pending`, ci_time).
+the CPU with the same offset (doc/notes/simulation-time.md). The `.ci/run` of
+af101b2 from a clean clone with an empty HOME took 78.8 minutes (4727 s) on
+8 cores, still over the 75-minute limit (`signoff/pending`, ci_time); its
+last bench to end was the power bench at slow, which started 51 minutes in. It
+ended SIGNOFF FAIL with reset_window the only failed row outside the pending list: the conv
+deck at fast stopped with 'timestep too small' during power-on
+(doc/notes/timestep-stops.md), and that row is now listed.
 
 ## How the column converts
 

@@ -42,3 +42,8 @@ In the `signoff sim` run of the trim at tt, slow and fast on this change
 through on its third numerics (reltol 1e-4). The reruns were then reported
 on the error output, which signoff took as a failure of the tt bench; they
 now go to reruns.log.
+
+**Not fixed: conv at fast.** In the `.ci/run` of af101b2 (2026-12-23) the
+conv deck at fast, which runs for the reset_window row, stopped at 1.887 us
+during power-on, as the trim's first conversion had at 1.807 us. conv has no
+rerun, so reset_window has no fast figure and is listed in `signoff/pending`.
