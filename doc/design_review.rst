@@ -485,6 +485,8 @@ Later cases
        reruns (reruns.log lists each); a fourth stop
        fails the trim. A smoother bench photodiode was tried and dropped: it
        moved the dark offset by 4 LSB (``doc/notes/timestep-stops.md``).
+       conv, a deck with no rerun, stopped so at fast in CI; reset_window
+       is listed in ``signoff/pending`` until it runs.
      - ``tests/test_trim.py`` (reruns, their numerics, the fourth stop and
        other failures); the trim at every corner in CI.
 
