@@ -6,7 +6,7 @@ XMrst vdda rst fd vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1
 * as=0 does not remove the source junction: the kit's model then gives the
 * source its default one (0.17 um2, 1.68 um), as on a drawn n+ source, where
 * a pinned photodiode has none (signoff/pending, dark_code_x16_m4)
-XMtx fd tx fd_in vss sg13_hv_nmos w=0.5u l=0.5u as=0 ad=0.17p ps=0 pd=1.68u   ; minimum width for little FD capacitance
+XMtx fd tx fd_in vss sg13_hv_nmos w=0.5u l=0.5u as=0 ad=0.17p ps=0 pd=1.68u   ; 0.5 um as XMrst, for little junction and overlap on FD
 
 * floating diffusion wiring
 XCwfd fd vss cparasitic c=0.1f

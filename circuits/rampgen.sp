@@ -47,17 +47,17 @@ XScas vcp pd cas_d vdda sg13_hv_pmos w=1u l=0.4u as=0.5p ad=0.5p ps=3u pd=3u
 * falls. Both followers are cut off from their inputs before their tails turn
 * off, to keep the gate charge of the input devices off vg and vgp.
 XMprime_p primeb prime vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u ; minimum inverter: prime comes from a 1.2 V level line and drives only switch gates
-XMprime_n primeb prime vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMprime_n primeb prime vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u ; XMprime_p's pair
 XMprimed_p primed primeb vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u ; second inverter: primed, prime buffered, for the tail switches
-XMprimed_n primed primeb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMprimed_n primed primeb vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u ; XMprimed_p's pair
 
 * vgp tie, prime and settle
 XMtie_p1 tie_pn prime vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u ; NAND of prime and settle: tie_pn low only while both are high
-XMtie_p2 tie_pn settle vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u
+XMtie_p2 tie_pn settle vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u ; the NAND's settle input
 XMtie_n1 tie_pn prime tie_m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u ; series pair twice as wide, for even edges
-XMtie_n2 tie_m settle vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+XMtie_n2 tie_m settle vss vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u ; as XMtie_n1
 XMtie_p tie_p tie_pn vdda vdda sg13_hv_pmos w=0.5u l=0.4u as=0.25p ad=0.25p ps=2u pd=2u ; inverter: tie_p, the dummies' opposite phase
-XMtie_n tie_p tie_pn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+XMtie_n tie_p tie_pn vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u ; XMtie_p's pair
 
 * vgp follower
 XMfp_tail fp_m ibias vss vss sg13_hv_nmos w=5u l=2u as=2.5p ad=2.5p ps=11u pd=11u ; 5 uA for the 2 pF of Cpre
@@ -65,7 +65,7 @@ XSfp_on fp_s primed fp_m vss sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=
 XSfp_in vg tie_pn fp_ref vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; small input switch: little charge onto vg when it opens
 XSfp_in_dummy vg tie_p vg vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; half-size dummy, opposite phase: takes back the switch's channel charge on vg
 XMfp_in fp_d fp_ref fp_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u ; long input pair for a small offset on vgp
-XMfp_fb fp_out fp_out fp_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMfp_fb fp_out fp_out fp_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u ; other half of the input pair, its gate on the output: unity gain
 XMfp_dio fp_d fp_d vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=36u pd=36u ; small, its offset on vgp dies out through Rpre
 XMfp_ld fp_out fp_d vdda vdda sg13_hv_pmos w=16u l=2u ng=4 as=8p ad=8p ps=36u pd=36u ; mirror half, same as XMfp_dio
 XSfp vgp tie_pn fp_out vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; output switch, small for the same reason as XSfp_in
@@ -77,7 +77,7 @@ XSfd_on fd_s primed fd_m vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u ;
 XSfd_in vgp primeb fd_ref vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; small input switch: little charge onto vgp when it opens
 XSfd_in_dummy vgp primed vgp vdda sg13_hv_pmos w=0.3u l=0.4u as=0.15p ad=0.15p ps=1.6u pd=1.6u ; half-size dummy on vgp, opposite phase
 XMfd_in fd_d fd_ref fd_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u ; long input pair for a small offset on vgd
-XMfd_fb fd_out fd_out fd_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+XMfd_fb fd_out fd_out fd_s vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u ; other half of the input pair, its gate on the output: unity gain
 XMfd_dio fd_d fd_d vdda vdda sg13_hv_pmos w=128u l=2u ng=32 as=32p ad=32p ps=144u pd=144u ; density of XMref_main, so the load drains sit at vgd and the offset is near zero
 XMfd_ld fd_out fd_d vdda vdda sg13_hv_pmos w=128u l=2u ng=32 as=32p ad=32p ps=144u pd=144u ; mirror half, same as XMfd_dio
 XSfd vgd primeb fd_out vdda sg13_hv_pmos w=0.6u l=0.4u as=0.3p ad=0.3p ps=2.2u pd=2.2u ; output switch, small: its charge lands on the 4 pF of Cfilt

@@ -10,6 +10,7 @@ sign-off header and netlist.
 import os
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from kumsel import frame, measure
@@ -39,6 +40,7 @@ ELECTRON = 1.602177e-19
 # stop fails the trim.
 NUMERICS = (("1n", ""), ("0.5n", ""), ("1n", " reltol=1e-4"), ("0.5n", " reltol=1e-4"))
 STOPPED = "Timestep too small"
+RERUN_LOCK = threading.Lock()
 
 
 class TrimError(RuntimeError):
@@ -136,9 +138,11 @@ class Corner:
     def note_rerun(self, text):
         """Keep a rerun in reruns.log of the run folder; the count is printed
         as the figure reruns (signoff takes any error output as a failure)."""
-        self.reruns = getattr(self, "reruns", 0) + 1
-        with open(os.path.join(self.folder, "reruns.log"), "a") as handle:
-            handle.write(text + "\n")
+        # three conversions run side by side, so the count and file take a lock
+        with RERUN_LOCK:
+            self.reruns = getattr(self, "reruns", 0) + 1
+            with open(os.path.join(self.folder, "reruns.log"), "a") as handle:
+                handle.write(text + "\n")
 
     def run_conversion(self, name, lines):
         """Run a conversion deck whose lines hold @MAX_STEP@ and @OPTIONS@; a
