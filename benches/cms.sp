@@ -12,6 +12,8 @@ CMS modes: x16 mid-scale on the test pixel at M = 1, 2 and 4
 
 * the logic's 100 MHz digital clock, power-down low
 .include benches/clock_ideal.sp
+* the macro's clk pin held low: no figure here needs its clock gate's current
+Vclk clk_src 0 0
 Vpd pd_src 0 0
 
 * configuration: x16, test pixel, trim 32, M = 1 then 2 then 4

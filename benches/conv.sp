@@ -12,6 +12,8 @@ Vstart start_a 0 PWL(0 0 {t_start} 0 {t_start+0.2n} {vddd} {t_start+20n} {vddd} 
 
 * the logic's 100 MHz digital clock, power-down low
 .include benches/clock_ideal.sp
+* the macro's clk pin held low: no figure here needs its clock gate's current
+Vclk clk_src 0 0
 Vpd pd_src 0 0
 
 * dark photodiode

@@ -7,6 +7,7 @@ from kumsel import frame, measure  # noqa: E402
 
 try:
     supply = frame.supply_from_env()
+    measure.check_cosim_log(frame.data_path("run.log"))
     table = measure.read_table(frame.data_path("power.dat"))
     row = frame.row_crossings(table, 4, supply)
     (code, clip), = frame.read_rows(table, 1, supply)

@@ -4,15 +4,23 @@ Dark M = 4 row at x16, its power, then power-down current
 * The macro powers on, settles and sleeps; the first row after the wake is at
 * x16 and M = 4 on the dark pixel, and power-down follows with the bench clock
 * still running. The row gives the reset crossing at x16 and the dark code. The logic runs in d_cosim and draws
-* nothing here, so the power figures hold the analog, the kit buffers, the
-* level shifters and the clock gate only, under names of their own.
+* nothing here, so the power figures hold the analog, the kit buffers and the
+* level shifters only, under names of their own.
+*
+* The logic takes the digital clock, stopped while pd is high
+* (benches/clock_ideal.sp), which halves the CPU of the bench clock through the
+* macro's gate. The macro's clk pin is held low until the last power-down,
+* and runs at 100 MHz from then on, so the power-down current holds the clock
+* gate's input switching; the active figure leaves out the gate's own
+* switching, about 1 uW (10 fF at 1.2 V and 100 MHz).
 .param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_sleep=4.6u t_wake=6.1u t_pd=24.9u
 .include benches/rig.sp
 .include benches/config.sp
 * start held from the wake until the logic is ready to take it
 Vstart start_a 0 PWL(0 0 {t_wake+0.1u} 0 {t_wake+0.1002u} {vddd} {t_wake+2.05u} {vddd} {t_wake+2.0502u} 0)
 
-.include benches/clock_gate.sp
+.include benches/clock_ideal.sp
+Vclk clk_src 0 PULSE(0 {vddd} {t_pd} 0.1n 0.1n 4.9n 10n)
 * pd edges take 2 ns: with 0.2 ns the tt power deck stopped on the first
 * edge with 'timestep too small', as the held bias branches opened
 Vpd pd_src 0 PWL(0 0 {t_sleep} 0 {t_sleep+2n} {vddd} {t_wake} {vddd} {t_wake+2n} 0
@@ -30,7 +38,7 @@ option method=gear xtrtol=7 klu
 save i(vdda) i(vddd) v(vdda) v(vddd) v(rst_d) v(run_d) v(comp) v(done) v(clip)
 + v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 * the row runs from about 7.6 to 24.6 us, power-down comes at 24.9 us
-tran 1n 28.3u 0 10n
+tran 1n 28.3u 0 1n
 let power = -(v(vdda)*i(vdda) + v(vddd)*i(vddd))
 meas tran row_start when v(rst_d)=0.6 rise=1
 meas tran frame_end when v(done)=0.6 rise=1

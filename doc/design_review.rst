@@ -469,9 +469,13 @@ Later cases
      - minor
      - Benches that keep pd low (conv, cms, the trim) clock the logic from a
        digital oscillator with the macro's clk pin low, at a 1 ns maximum
-       step; wake and power keep the clock through the gate. A conv frame
-       takes 0.46 of the CPU with the offset within 0.001 LSB on the same
-       row start (``doc/notes/simulation-time.md``).
+       step. A conv frame takes 0.46 of the CPU with the offset within
+       0.001 LSB on the same row start (``doc/notes/simulation-time.md``).
+       The power bench, the last to end in the CI run of af101b2, takes the
+       same oscillator stopped while pd is high, as the macro's gate stops
+       it, and runs the macro's clk pin from its last power-down on, so the
+       power-down current holds the gate's input switching; wake keeps the
+       clock through the gate, whose edges around power-down it measures.
      - Post-processing fails on a 'time reversal' of the co-simulated logic
        (``tests/test_measure.py``); ci_time in ``signoff/pending`` until a CI
        run lands within the limit.
@@ -480,15 +484,21 @@ Later cases
        'timestep too small' at a tx edge, and its first conversion at fast
        at an sck edge where the sck level shifter flips.
      - minor
-     - A trim conversion that stops so runs again at a 0.5 ns maximum step,
-       then with reltol 1e-4, then with both, and counts it in the figure
+     - A trim conversion that stops so runs again with reltol 1e-4, then at
+       half its maximum step, then with both, and counts it in the figure
        reruns (reruns.log lists each); a fourth stop
        fails the trim. A smoother bench photodiode was tried and dropped: it
        moved the dark offset by 4 LSB (``doc/notes/timestep-stops.md``).
-       conv, a deck with no rerun, stopped so at fast in CI; reset_window
-       is listed in ``signoff/pending`` until it runs.
-     - ``tests/test_trim.py`` (reruns, their numerics, the fourth stop and
-       other failures); the trim at every corner in CI.
+       conv, then a deck with no rerun, stopped so at fast in CI (1.887 us,
+       during power-on). conv, cms, wake and power now run as command
+       benches through ``kumsel/deckrun.py``, which writes the deck together
+       with sign-off's header and netlist and reruns it the same way, from
+       the deck's own maximum step; conv at fast then ran through on its
+       first rerun, at 0.5 ns and again with reltol 1e-4 (reset_window
+       18.18 and 18.29 counts, signoff sim 2026-12-23).
+     - ``tests/test_trim.py`` and ``tests/test_deckrun.py`` (reruns, their
+       numerics, the fourth stop and other failures, the deck's includes and
+       figures); every whole-column bench at its corners in CI.
 
 The precharge (E2) and the reset edge (E1) were reviewed by a reviewer who had
 only the specification and the plan with the two changes, after they were
@@ -512,7 +522,8 @@ drawn up and before they were signed off. Its findings:
        rises, so a pd before that reruns the whole power-on sequence, prime
        included, and prime is off while pd is high.
      - ``tests/logic/sequence_tb.sv`` checks prime off in power-down and
-       after a wake; a pd during power-on is not in a bench yet.
+       after a wake, and a pd during power-on: prime off while pd is high,
+       then the whole power-on sequence again.
    * - E4
      - The vgd follower's offset is amplified onto vgd through Rfilt and
        Rpre and decays for only 2 to 4 time constants before ready; at 3
@@ -541,8 +552,19 @@ drawn up and before they were signed off. Its findings:
        feeds its own input through Rfilt and Rpre while settle is low and
        prime high; their stability is not shown.
      - minor
-     - Listed.
-     - ``signoff/pending`` (prime_follower_stability).
+     - The loop bench opens each follower at its feedback gate by double
+       injection, in both states of the precharge (settle high: both
+       followers; settle low: the vgd follower with its path through Rfilt
+       and Rpre), and the ramp reference loop again with both followers on.
+       In signoff sim of the loop bench (2026-12-23) the margins were 100.7,
+       106.7 and 96.6 deg (vgp), 94.5, 105.2 and 87.3 deg (vgd) and 60.6,
+       60.8 and 60.5 deg (reference loop, precharging) at tt, slow and fast.
+       A planted slip with the vgd follower's mirror reversed, so that its
+       feedback turns positive, failed the bench.
+     - Project rows prime_follower_vgp, prime_follower_vgd and
+       ramp_ref_primed (loop, every corner, at least 45 deg);
+       ``tests/test_loop.py`` (the cut at both feedback gates, its refusals,
+       the injection plots).
    * - E8
      - A 1 Mohm resistor at the driver of a real row line of many pixels
        would give a time constant longer than the reset pulse.

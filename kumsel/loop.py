@@ -163,14 +163,15 @@ set units=degrees
 .end
 """
 
-RAMP_DECK = """Ramp reference loop, switched capacitor averaged
+RAMP_DECK = """Ramp reference loop, switched capacitor averaged, {state}
 .include {header}
 .include {netlist}
 .include {copies}
 Vdd vdda 0 {{vdd}}
 Ib vdda ibias 5u
 Vpd pd 0 0
-Vsettle settle 0 0
+Vsettle settle 0 {settle}
+Vprime prime 0 {prime}
 Vsck sck 0 0
 Vt5 trim5 0 {{vdd}}
 Vt4 trim4 0 0
@@ -182,7 +183,7 @@ Vrun run 0 {{vdd}}
 Vhold hold 0 0
 Vrst rst 0 0
 Vramp ramp 0 0.65
-X1 vdda 0 pd settle 0 sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
+X1 vdda 0 pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
 Lbreak vsc vfb 1G
 Cbreak vfb inj 1
 Vinj inj 0 dc 0 ac 1
@@ -210,6 +211,38 @@ echo "pm_ramp = $&pm"
 """
 
 
+PRIME_DECK = """Ramp reference precharge followers, {state}
+.include {header}
+.include {netlist}
+.include {copies}
+Vdd vdda 0 {{vdd}}
+Ib vdda ibias 5u
+Vpd pd 0 0
+Vsettle settle 0 {settle}
+Vprime prime 0 {{vdd}}
+Vsck sck 0 0
+Vt5 trim5 0 {{vdd}}
+Vt4 trim4 0 0
+Vt3 trim3 0 0
+Vt2 trim2 0 0
+Vt1 trim1 0 0
+Vt0 trim0 0 0
+Vrun run 0 {{vdd}}
+Vhold hold 0 0
+Vrst rst 0 0
+Vramp ramp 0 0.65
+* the reference loop closed (vfb on vsc), the switched capacitor averaged
+X1 vdda 0 pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vsc rampgen_prime
+.nodeset v(vsc)={{0.45*vdd}} v(x1.vref)={{0.45*vdd}} v(x1.vg)={{vdd-0.7}} v(x1.vgp)={{vdd-0.7}} v(x1.vgd)={{vdd-0.7}}
+.option rshunt=1e12
+.control
+set num_threads=1
+set units=degrees
+{stages}
+.endc
+.end
+"""
+
 def closed_loop(op_error, limit=0.01):
     """Fail unless the ramp reference's operating point holds vfb at Vref."""
     if not op_error <= limit:
@@ -226,7 +259,7 @@ def worst_margin(*margins):
 
 STAGE = """alter v.x1.vinj{n} acmag=1
 ac dec 40 1e4 1e10
-let tv = -v(x1.cut{n})/v(x1.{node})
+let tv = -v(x1.{cut})/v(x1.{node})
 alter v.x1.vinj{n} acmag=0
 alter i.x1.iinj{n} acmag=1
 ac dec 40 1e4 1e10
@@ -237,15 +270,67 @@ let t{n}ph = cph(t{n})
 meas ac f{n} when t{n}db=0 fall=1
 meas ac ph{n} find t{n}ph at=f{n}
 let pm{n} = 180 + ph{n}
-echo "pm_az{n} = $&pm{n}"
+meas ac g{n} find t{n}db at=1e4
+echo "pm_{name}{n} = $&pm{n}"
+echo "gain_{name}{n} = $&g{n}"
 alter i.x1.iinj{n} acmag=0
 """
 
 
 def az_stages():
     """Double injection for both stages; each uses two AC runs, so plots ac1 and ac3 hold the voltage runs."""
-    return "".join(STAGE.format(n=n, node=node, first=2 * n - 1)
+    return "".join(STAGE.format(n=n, node=node, cut=f"cut{n}", name="az", first=2 * n - 1)
                    for n, node in ((1, "aout_in"), (2, "gate2")))
+
+
+# The precharge followers of the ramp reference, each a five-transistor OTA
+# whose feedback device has its gate on its own drain, the output. That gate is
+# moved onto a node of its own, fed from the output through the injection
+# source (Middlebrook's double injection, as for the comparator).
+FOLLOWERS = ((3, "XMfp_fb", "fp_out", "fpg"), (4, "XMfd_fb", "fd_out", "fdg"))
+
+
+# While prime is high: with settle high both followers run (vgp tied to vg,
+# vgd copying vgp); with settle low only the vgd follower, which then also
+# feeds its own input through Rfilt and Rpre.
+PRIME_STATES = (("settle high", "{vdd}", FOLLOWERS), ("settle low", "0", FOLLOWERS[1:]))
+
+
+def cut_follower(text, device, out, gate):
+    """Move the gate of `device`, a follower's feedback device with drain and
+    gate on `out`, onto `gate`; fail unless there is exactly one such device."""
+    lines = text.split("\n")
+    found = [i for i, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(found) != 1:
+        raise LoopError(f"rampgen has {len(found)} devices {device}, not one")
+    fields = lines[found[0]].split()
+    if len(fields) < 6 or fields[1] != out or fields[2] != out:
+        raise LoopError(f"{device} is not a follower's feedback device with drain and gate on {out}")
+    fields[2] = gate
+    lines[found[0]] = " ".join(fields)
+    return "\n".join(lines)
+
+
+def prime_rampgen(text):
+    """Averaged ramp generator copy with both precharge followers cut for double injection."""
+    text = average_rampgen(text).replace(".subckt rampgen_avg ", ".subckt rampgen_prime ")
+    injections = []
+    for n, device, out, gate in FOLLOWERS:
+        text = cut_follower(text, device, out, gate)
+        injections += [f"Vinj{n} {gate} {out} dc 0 ac 0", f"Iinj{n} 0 {gate} dc 0 ac 0"]
+    return text.replace(".ends rampgen_avg", "\n".join(injections) + "\n.ends rampgen_prime")
+
+
+def prime_stages(followers):
+    """Double injection of the given followers, in order; plots as in az_stages."""
+    return "".join(STAGE.format(n=n, node=gate, cut=out, name="prime", first=2 * k + 1)
+                   for k, (n, _, out, gate) in enumerate(followers))
+
+
+def wrap_margin(margin):
+    """A phase margin of 180 deg plus a continuous phase, brought into -180 to 180 deg:
+    the continuous phase may have gone once round, and 400 deg is a 40 deg margin."""
+    return (margin + 180.0) % 360.0 - 180.0
 
 
 def figures_from(log, names):
@@ -255,6 +340,8 @@ def figures_from(log, names):
         if found and found.group(1) in names:
             try:
                 values[found.group(1)] = float(found.group(2))
+                if found.group(1).startswith("pm"):
+                    values[found.group(1)] = wrap_margin(values[found.group(1)])
             except ValueError as error:
                 raise LoopError(f"{found.group(1)} is not a number: {found.group(2)}") from error
     missing = [name for name in names if name not in values]
@@ -275,7 +362,7 @@ def run(folder, name, deck, names):
     return figures_from(result.stdout, names)
 
 
-PARTS = ("amp", "az", "ramp")
+PARTS = ("amp", "az", "ramp", "prime")
 
 
 def main(argv=None):
@@ -299,6 +386,8 @@ def main(argv=None):
                 handle.write(cut_comparator(subcircuit(netlist, "comparator")) + "\n")
             if "ramp" in parts:
                 handle.write(average_rampgen(subcircuit(netlist, "rampgen")) + "\n")
+            if "prime" in parts:
+                handle.write(prime_rampgen(subcircuit(netlist, "rampgen")) + "\n")
             # the amplifier alone is biased by the bias block, as in the column
             if "amp" in parts and not re.search(r"^\.subckt bias ", netlist, re.M | re.I):
                 handle.write(bias_block() + "\n")
@@ -313,9 +402,29 @@ def main(argv=None):
             figures.update(pm_az1_deg=az["pm_az1"], pm_az2_deg=az["pm_az2"],
                            pm_az_deg=worst_margin(az["pm_az1"], az["pm_az2"]))
         if "ramp" in parts:
-            ramp = run(folder, "loop_ramp", RAMP_DECK.format(**paths), ["op_error", "pm_ramp"])
+            ramp = run(folder, "loop_ramp", RAMP_DECK.format(state="converting", settle="0", prime="0", **paths),
+                       ["op_error", "pm_ramp"])
             closed_loop(ramp["op_error"])
             figures.update(pm_ramp_deg=ramp["pm_ramp"])
+            # the same loop during the power-on precharge, its followers on vgp and vgd
+            primed = run(folder, "loop_ramp_primed", RAMP_DECK.format(
+                state="precharging", settle="{vdd}", prime="{vdd}", **paths), ["op_error", "pm_ramp"])
+            closed_loop(primed["op_error"])
+            figures.update(pm_ramp_primed_deg=primed["pm_ramp"])
+        if "prime" in parts:
+            margins, gains = {3: [], 4: []}, {3: [], 4: []}
+            for k, (state, settle, followers) in enumerate(PRIME_STATES):
+                names = [f"{kind}_prime{n}" for n, *_ in followers for kind in ("pm", "gain")]
+                found = run(folder, f"loop_prime{k + 1}", PRIME_DECK.format(
+                    state=state, settle=settle, stages=prime_stages(followers), **paths), names)
+                for n, *_ in followers:
+                    # A dead follower never reaches 0 dB, so its crossing is not found and no margin is printed.
+                    # The vgp follower drives vg's low impedance through Rpre, so its loop gain is low (about
+                    # gm Rpre) while settle is high; its low-frequency gain is printed as a figure of its own.
+                    margins[n].append(found[f"pm_prime{n}"])
+                    gains[n].append(found[f"gain_prime{n}"])
+            figures.update(pm_prime_vgp_deg=worst_margin(*margins[3]), pm_prime_vgd_deg=worst_margin(*margins[4]),
+                           gain_prime_vgp_db=min(gains[3]), gain_prime_vgd_db=min(gains[4]))
     except (OSError, LoopError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -8,12 +8,10 @@ sign-off header and netlist.
 """
 
 import os
-import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from kumsel import frame, measure
+from kumsel import frame, measure, simulator
 
 FIXED_UNITS = 93        # DAC units that trim5..trim0 never switch
 MID_CODE = 32
@@ -33,17 +31,12 @@ CONVERSION_GAIN = 45e-6 # volts at the floating diffusion for one electron
 LIGHT_AT = 0.6e-6       # after the row's photodiode reset, before its transfer
 LIGHT_FOR = 100e-9
 ELECTRON = 1.602177e-19
-# The kit's MOS models stop some decks with 'timestep too small' where a level
-# shifter flips (doc/notes/timestep-stops.md). A
-# conversion that stops so is run again with a smaller maximum step, then with
-# a tighter reltol, then with both; every rerun is reported, and the fourth
-# stop fails the trim.
-NUMERICS = (("1n", ""), ("0.5n", ""), ("1n", " reltol=1e-4"), ("0.5n", " reltol=1e-4"))
-STOPPED = "Timestep too small"
-RERUN_LOCK = threading.Lock()
+# time-step stops and their reruns: kumsel/simulator.py
+NUMERICS = simulator.NUMERICS
+stopped_on_step = simulator.stopped_on_step
 
 
-class TrimError(RuntimeError):
+class TrimError(simulator.SimulationError):
     """The trim cannot go on: a failed simulation or an unusable code."""
 
 
@@ -102,66 +95,10 @@ def interpolate(pairs, x):
     raise TrimError(f"{x} lies outside the sweep")
 
 
-class Corner:
-    """Simulations at the corner that sign-off set up in the environment."""
+class Corner(simulator.Simulator):
+    """The trim's simulations at the corner that sign-off set up in the environment."""
 
-    def __init__(self, root):
-        try:
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = os.environ["SIGNOFF_DIR"]
-        except KeyError as error:
-            raise TrimError(f"{error.args[0]} is not set") from error
-        self.supply = frame.supply_from_env()
-        self.root = root
-        kit = os.environ.get("PDK_ROOT")
-        if not kit:
-            raise TrimError("PDK_ROOT is not set")
-        self.kit_cells = os.path.join(kit, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-
-    def common(self, title):
-        return [title, f".include {self.header}", f".include {self.netlist}",
-                f".include {self.kit_cells}", f".include {self.root}/circuits/kumsel.sp"]
-
-    def run(self, name, lines):
-        deck = os.path.join(self.folder, f"{name}.sp")
-        with open(deck, "w") as handle:
-            handle.write("\n".join(lines) + "\n.end\n")
-        log = os.path.join(self.folder, f"{name}.log")
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder,
-                                    stdout=handle, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise TrimError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-        return log
-
-    def note_rerun(self, text):
-        """Keep a rerun in reruns.log of the run folder; the count is printed
-        as the figure reruns (signoff takes any error output as a failure)."""
-        # three conversions run side by side, so the count and file take a lock
-        with RERUN_LOCK:
-            self.reruns = getattr(self, "reruns", 0) + 1
-            with open(os.path.join(self.folder, "reruns.log"), "a") as handle:
-                handle.write(text + "\n")
-
-    def run_conversion(self, name, lines):
-        """Run a conversion deck whose lines hold @MAX_STEP@ and @OPTIONS@; a
-        run that stops with 'timestep too small' is repeated with the next
-        numerics, and the run's log is returned."""
-        for attempt, (max_step, options) in enumerate(NUMERICS):
-            try:
-                return self.run(name, [line.replace("@MAX_STEP@", max_step).replace("@OPTIONS@", options)
-                                       for line in lines])
-            except TrimError:
-                log = os.path.join(self.folder, f"{name}.log")
-                if attempt + 1 == len(NUMERICS) or not stopped_on_step(log):
-                    raise
-                kept = os.path.join(self.folder, f"{name}.stopped{attempt + 1}.log")
-                os.replace(log, kept)
-                nxt = NUMERICS[attempt + 1]
-                self.note_rerun(f"{name} stopped with '{STOPPED}' (log {kept}); "
-                                f"run again with maximum step {nxt[0]}{nxt[1]}")
-        raise TrimError(f"{name}: no numerics left")
+    Error = TrimError
 
     def follower_sweep(self):
         """Column voltage against the test pixel gate, with the bias and column load."""
@@ -216,6 +153,7 @@ class Corner:
         lines = self.common(f"Trim conversions {name}") + [
             f".include {rig_copy}",
             f".include {self.root}/benches/clock_ideal.sp",
+            "Vclk clk_src 0 0",
             "Vpd pd_src 0 0",
             f".include {self.root}/benches/photodiode.sp",
             "Xpd fd_in tx_d light 0 photodiode",
@@ -238,15 +176,6 @@ class Corner:
         measure.check_cosim_log(self.run_conversion(name, lines))
         table = measure.read_table(os.path.join(self.folder, data))
         return frame.read_codes(table, frames, self.supply)
-
-
-def stopped_on_step(log):
-    """True where an ngspice log says the transient stopped on its time step."""
-    try:
-        with open(log, errors="replace") as handle:
-            return STOPPED in handle.read()
-    except OSError:
-        return False
 
 
 def trim(corner):

@@ -72,3 +72,43 @@ def test_ramp_operating_point_must_be_closed_loop():
         loop.closed_loop(1.215)
     with pytest.raises(loop.LoopError):
         loop.closed_loop(float("nan"))
+
+
+FOLLOWER_RAMPGEN = RAMPGEN.replace(".ends rampgen", """XMfp_fb fp_out fp_out fp_s vss sg13_hv_nmos w=4u l=2u
+XMfd_fb fd_out fd_out fd_s vss sg13_hv_nmos w=4u l=2u
+.ends rampgen""")
+
+
+def test_precharge_followers_cut_at_their_feedback_gates():
+    text = loop.prime_rampgen(FOLLOWER_RAMPGEN)
+    assert "XMfp_fb fp_out fpg fp_s vss" in text and "XMfd_fb fd_out fdg fd_s vss" in text
+    # injection from the output (driver side) onto the cut gate (load side)
+    assert "Vinj3 fpg fp_out dc 0 ac 0" in text and "Iinj3 0 fpg dc 0 ac 0" in text
+    assert "Vinj4 fdg fd_out dc 0 ac 0" in text
+    assert ".subckt rampgen_prime " in text and text.rstrip().endswith(".ends rampgen_prime")
+    assert "Rsc_avg" in text
+
+
+def test_precharge_follower_cut_refuses_a_missing_or_wrong_device():
+    with pytest.raises(loop.LoopError):
+        loop.prime_rampgen(RAMPGEN)
+    with pytest.raises(loop.LoopError, match="not a follower"):
+        loop.prime_rampgen(FOLLOWER_RAMPGEN.replace("XMfd_fb fd_out fd_out", "XMfd_fb fd_out fd_ref"))
+
+
+def test_prime_stages_name_each_follower_and_its_plots():
+    text = loop.prime_stages(loop.FOLLOWERS)
+    assert "let tv = -v(x1.fp_out)/v(x1.fpg)" in text and "let tv = -v(x1.fd_out)/v(x1.fdg)" in text
+    assert "let t3 = (ac1.tv*ti - 1)" in text and "let t4 = (ac3.tv*ti - 1)" in text
+    assert 'echo "pm_prime3 = $&pm3"' in text
+    alone = loop.prime_stages(loop.FOLLOWERS[1:])
+    assert "let t4 = (ac1.tv*ti - 1)" in alone and "fp_out" not in alone
+
+
+def test_margin_wrapped_once_round():
+    assert loop.wrap_margin(400.2) == pytest.approx(40.2)
+    assert loop.wrap_margin(60.0) == pytest.approx(60.0)
+    assert loop.wrap_margin(-30.0) == pytest.approx(-30.0)
+    assert loop.wrap_margin(-330.0) == pytest.approx(30.0)
+    assert loop.figures_from("pm_prime3 = 405.79\ngain_prime3 = 5.36\n", ["pm_prime3", "gain_prime3"]) == \
+        {"pm_prime3": pytest.approx(45.79), "gain_prime3": pytest.approx(5.36)}

@@ -174,8 +174,9 @@ def test_conversion_rerun_after_a_step_stop(tmp_path, capsys):
     corner = StepStops(tmp_path, stops=2)
     log = corner.run_conversion("pair", DECK)
     assert log.endswith("pair.log")
-    assert [deck[1] for deck in corner.decks] == ["tran 1n 10u 0 1n", "tran 1n 10u 0 0.5n", "tran 1n 10u 0 1n"]
-    assert corner.decks[2][0] == "option method=gear xtrtol=7 klu reltol=1e-4"
+    assert [deck[1] for deck in corner.decks] == ["tran 1n 10u 0 1n", "tran 1n 10u 0 1n", "tran 1n 10u 0 0.5n"]
+    assert corner.decks[1][0] == "option method=gear xtrtol=7 klu reltol=1e-4"
+    assert corner.decks[2][0] == "option method=gear xtrtol=7 klu"
     assert corner.decks[0][0] == "option method=gear xtrtol=7 klu"
     assert (tmp_path / "pair.stopped1.log").exists() and (tmp_path / "pair.stopped2.log").exists()
     assert capsys.readouterr().err == ""

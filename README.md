@@ -192,21 +192,26 @@ analog: DRC, LVS, extraction and the stability row of each drawn block) and on
 `signoff/kumsel.toml` (kind models: every row of the specification and the
 project's own rows, with both drawn blocks simulated from their extracted
 netlists). The layout scripts need gdstk, which CI installs in a venv of its
-own (`LAYOUT_PYTHON`). The CI run of bd4acf6 (the drawn blocks in every bench, the ramp
-reference precharged) took 110 minutes (6597 s) on 8 cores against the
-75-minute limit and the 30-minute aim, and ended SIGNOFF FAIL. One conv frame
-of it took 454 s of CPU, most of it at the bench clock's edges. conv, cms and
-the trim now clock the logic from a digital oscillator with the macro's clk
-pin held low, which they may because they keep pd low and the macro's clock
-gate then passes the clock unchanged (`benches/clock_ideal.sp`); wake and
-power keep the bench clock through the gate. A conv frame then takes 0.46 of
-the CPU with the same offset (doc/notes/simulation-time.md). The `.ci/run` of
-af101b2 from a clean clone with an empty HOME took 78.8 minutes (4727 s) on
-8 cores, still over the 75-minute limit (`signoff/pending`, ci_time); its
-last bench to end was the power bench at slow, which started 51 minutes in. It
-ended SIGNOFF FAIL with reset_window the only failed row outside the pending list: the conv
-deck at fast stopped with 'timestep too small' during power-on
-(doc/notes/timestep-stops.md), and that row is now listed.
+own (`LAYOUT_PYTHON`).
+
+The whole-column benches (conv, cms, wake, power) are plain ngspice decks that
+`kumsel/deckrun.py` runs as sign-off command benches: it writes the deck
+together with sign-off's header and netlist of the corner or mismatch sample,
+and runs it again with other numerics when the kit's MOS models stop it with
+'timestep too small' (reltol 1e-4, then half the maximum step, then both; the
+figure reruns counts them, and a fourth stop fails). The trim does the same
+for its conversions (doc/notes/timestep-stops.md). conv, cms, power and the
+trim clock the logic from a digital oscillator that is stopped while pd is
+high, as the macro's clock gate stops it (`benches/clock_ideal.sp`); wake
+keeps the bench clock through the gate, whose edges around power-down it
+measures (doc/notes/simulation-time.md).
+
+CI time: the CI run of bd4acf6 (the drawn blocks in every bench) took 110
+minutes (6597 s) on 8 cores, that of af101b2 (digital logic clock in conv,
+cms and the trim) 78.8 minutes (4727 s), and that of c0dde62 77 minutes
+(4617 s), against the 75-minute limit and the 30-minute aim. In both of the
+later runs the power bench at slow, then still on the bench clock through
+the gate, started about 50 minutes in and ended the run.
 
 ## How the column converts
 
@@ -299,9 +304,9 @@ with an error.
 | `circuits/` | one leaf block a file, and `kumsel.sp` with the levels above and their wire loads |
 | `rtl/` | the control logic and its d_cosim wrapper |
 | `flow/` | the Yosys script that maps the logic to sg13g2 cells, and the writer of its SPICE netlist |
-| `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges), its two clocks (through the macro's gate, or digital into the logic), the bench photodiode and their post-processing; `benches/blocks/` holds the blocks' shortest benches for the crossings |
-| `kumsel/` | measurements, the trim, the loop bench, the wake figures and the crossings runner |
+| `benches/` | ngspice decks, the shared rig (supplies, macro, logic, bridges), its two clocks (through the macro's gate, or digital into the logic and stopped in power-down), the bench photodiode and their post-processing; `benches/blocks/` holds the blocks' shortest benches for the crossings |
+| `kumsel/` | measurements, the trim, the loop bench, the wake figures, the crossings runner, and the runner that puts a whole-column deck together with sign-off's header and netlist and reruns it on a time-step stop (`deckrun.py`, `simulator.py`) |
 | `layout/` | the layout scripts of the column amplifier and the comparator on the kit's PCells, and the plot of each (`doc/img/`) |
 | `tests/` | pytest cases, directed Icarus benches for the logic, the code-read cases with their generator, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the crossings table and one note for each design failure met |
+| `doc/` | the design review table, the crossings table, one note for each design failure met, and the generator of the README's results table from a run's values (`results_table.py`) |

@@ -61,3 +61,24 @@ pd low (conv, cms and the trim's conversions). They run at a 1 ns maximum
 step and their post-processing fails on a 'time reversal' in the log.
 `benches/clock_gate.sp` keeps the bench clock through the macro's gate for
 wake and power, where pd moves and the gate stops the logic.
+
+## The power bench (2026-12-23)
+
+**Seen.** In the `.ci/run` of af101b2 (78.8 minutes against 75) the power
+bench at slow, 28.3 us on the bench clock through the macro's gate, started
+51 minutes into the run and was the last bench to end, 27 minutes later.
+
+**Fix.** The power bench now clocks the logic from the digital oscillator of
+`benches/clock_ideal.sp`, which is stopped while pd is high as the macro's
+gate (gclk = clk and not pd) stops the clock, at a 1 ns maximum step. The
+macro's clk pin is held low until the last power-down and runs at 100 MHz
+from then on, so the power-down current still holds the gate's input
+switching; the active figure leaves out the gate's own switching. In
+`signoff sim` runs of the power bench at tt and slow side by side with two
+other benches (2026-12-23), each took about 12 minutes. Against the CI run of
+af101b2 (gate clock): at tt the reset crossing at x16 read 25.00 against
+25.1 counts, the dark code -47 against -40, the power-down current 0.450
+against 0.437 uA, and the vddd current over the row 1.77 against 2.83 uA
+(the clock gate's switching, about 1.3 uW, no longer in it); at slow 26.48
+against 26.2 counts and -104 codes, clipped, as before. The wake bench keeps
+the clock through the gate, whose edges around power-down it measures.

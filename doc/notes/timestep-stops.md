@@ -30,12 +30,14 @@ typical dark conversion's offset went from -0.74 to -4.68 LSB, and one of the
 was.
 
 **Fix.** The trim runs a conversion that stops on its time step again at a
-0.5 ns maximum step, then with reltol 1e-4, then with both, counts the reruns in its figure reruns (each listed in
+0.5 ns maximum step, then with reltol 1e-4, then with both (the order was
+changed later, below), counts the reruns in its figure reruns (each listed in
 reruns.log of its run folder), and fails on a fourth stop (`kumsel/trim.py`):
 signoff takes any error output of a command bench as a failure. conv and cms,
-which signoff runs as decks, have no such rerun, because the co-simulated
-logic does not survive a second transient in one ngspice session; at tt all
-31 conv runs and the cms run went through with the photodiode as kept.
+which signoff then ran as decks, had no such rerun: the co-simulated logic
+does not survive a second transient in one ngspice session, so a rerun has to
+be a new ngspice run. At tt all 31 conv runs and the cms run went through
+with the photodiode as kept.
 
 In the `signoff sim` run of the trim at tt, slow and fast on this change
 (2026-12-23), slow and fast ran without a rerun and the tt x16 pair ran
@@ -43,7 +45,25 @@ through on its third numerics (reltol 1e-4). The reruns were then reported
 on the error output, which signoff took as a failure of the tt bench; they
 now go to reruns.log.
 
-**Not fixed: conv at fast.** In the `.ci/run` of af101b2 (2026-12-23) the
-conv deck at fast, which runs for the reset_window row, stopped at 1.887 us
-during power-on, as the trim's first conversion had at 1.807 us. conv has no
-rerun, so reset_window has no fast figure and is listed in `signoff/pending`.
+**conv at fast.** In the `.ci/run` of af101b2 (2026-12-23) the conv deck at
+fast, which runs for the reset_window row, stopped at 1.887 us during
+power-on, as the trim's first conversion had at 1.807 us. conv was then a
+deck that signoff runs itself, with no rerun, so reset_window had no fast
+figure.
+
+**Fix for the decks.** conv, cms, wake and power now run as command benches
+through `kumsel/deckrun.py`. It writes the deck (still a plain ngspice deck)
+together with sign-off's header and netlist of the corner or mismatch sample,
+runs it, and on a time-step stop runs it again, as the trim does
+(`kumsel/simulator.py`); each bench prints the figure reruns. In `signoff
+sim signoff/kumsel.toml conv --corner fast` (2026-12-23) the deck stopped at
+1.887 us again and ran through at 0.5 ns: reset_window 18.18 counts, dark
+offset -1.23 LSB.
+
+**Order of the reruns.** A stop costs the whole run up to it. The trim's x16
+pair at tt stopped at 13.087 us at 1 ns, at 9.767 us at 0.5 ns, and ran
+through with reltol 1e-4 at 1 ns (CI run of af101b2, and again in a `signoff
+sim` of the trim at tt on 2026-12-23). conv at fast ran through at 0.5 ns and,
+in a second `signoff sim` (2026-12-23), with reltol 1e-4 at 1 ns (reset_window
+18.29 counts, dark offset -1.19 LSB). The reruns now try reltol 1e-4 at the
+deck's own step first, then half the step, then both.
