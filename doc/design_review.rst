@@ -477,8 +477,8 @@ Later cases
        power-down current holds the gate's input switching; wake keeps the
        clock through the gate, whose edges around power-down it measures.
      - Post-processing fails on a 'time reversal' of the co-simulated logic
-       (``tests/test_measure.py``); ci_time in ``signoff/pending`` until a CI
-       run lands within the limit.
+       (``tests/test_measure.py``). The ``.ci/run`` of 17cb443 from a clean
+       clone took 64.4 minutes (3862 s) on 8 cores, within the limit.
    * - E11
      - With the digital clock the trim's x16 pair at tt stopped with
        'timestep too small' at a tx edge, and its first conversion at fast

@@ -82,3 +82,9 @@ against 0.437 uA, and the vddd current over the row 1.77 against 2.83 uA
 (the clock gate's switching, about 1.3 uW, no longer in it); at slow 26.48
 against 26.2 counts and -104 codes, clipped, as before. The wake bench keeps
 the clock through the gate, whose edges around power-down it measures.
+
+The `.ci/run` of 17cb443 (2026-12-23), with the power bench so and the reruns
+of doc/notes/timestep-stops.md, took 64.4 minutes (3862 s) on 8 cores, within
+the 75-minute limit and twice the 30-minute aim. Its longest bench was the
+trim at tt (41.7 minutes with one rerun of its x16 pair); the power bench at
+slow took 12 minutes, and cms at tt, started 48 minutes in, ended the run.

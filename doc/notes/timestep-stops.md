@@ -67,3 +67,8 @@ sim` of the trim at tt on 2026-12-23). conv at fast ran through at 0.5 ns and,
 in a second `signoff sim` (2026-12-23), with reltol 1e-4 at 1 ns (reset_window
 18.29 counts, dark offset -1.19 LSB). The reruns now try reltol 1e-4 at the
 deck's own step first, then half the step, then both.
+
+In the `.ci/run` of 17cb443 (2026-12-23) three runs stopped so, each at the
+time seen before, and each ran through on its first rerun (reltol 1e-4): the
+trim's x16 pair at tt (13.087 us), and conv and power at fast (1.887 us,
+during power-on).
