@@ -579,3 +579,121 @@ drawn up and before they were signed off. Its findings:
      - The logic's 50 cycles stand; the column settles for 0.63 us after
        rst falls, before amp_rst is released.
      - ``tests/logic/sequence_tb.sv``; README, how the column converts.
+
+Logic power gating (planned)
+----------------------------
+
+The logic alone leaks 3.24 uA in power-down at ff, 1.32 V, 85 C, over the
+2 uA limit of the macro. ``doc/plan-logic-power.md`` splits it into an
+always-on part and a switched part behind a PMOS header. A reviewer who had
+only the specification, the original plan and that changed plan worked its
+cases before anything was built, with short ngspice runs on kit devices and
+cells (a stand-in load of 93 kit flops and 5 pF, not the synthesised
+netlist). Its findings, and the fixes now written into the plan. None of it
+is built, so every case is covered only by ``logic_power_gating`` in
+``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 31 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The budget is 1.99 uA, not 1.4: the off 60 um header at minimum
+       length leaks 0.23 uA, the always-on part holds 24 flops with 17
+       load multiplexers (the kit has no enable flop), and 31 AND or OR
+       clamps leak 5 to 6 nA each.
+     - serious
+     - Header at L = 0.25 um, about 110 um wide (47 ohm at slow, 0.07 uA
+       off); clamps from NAND2 and NOR2 held in their low-leakage states;
+       every always-on cell counted (about 1.7 uA).
+     - Not built; ``signoff/pending``.
+   * - P2
+     - At ss, 1.08 V, 85 C the switched supply dips 85 mV at each clock
+       edge (5.5 mA peak), slowing a monitored path by 7.7 %, more than the
+       flow's 5 % derate.
+     - serious
+     - Decap cells on the switched supply, the header sized for the peak,
+       the droop simulated on the real netlist and the block timed at
+       1.08 V less that droop.
+     - Not built.
+   * - P3
+     - Two cycles after pd falls the switched supply has reached only 0.62
+       to 1.17 V, so the main header draws 3.8 to 6.5 mA from vddd, not
+       about 1 mA.
+     - minor
+     - The main header turns on eight cycles after the trickle device, and
+       the switched part's clock stays off until its reset is released.
+     - Not built.
+   * - P4
+     - The clock stops on the pd edge, so a handshake stepped by the clock
+       leaves the headers on through power-down (about 4.8 uA), and a pd
+       pulse during the wake leaves the chain mid-way.
+     - serious
+     - pd forces every handshake flop asynchronously; the logic bench
+       pulses pd at every cycle of the wake sequence.
+     - Not built.
+   * - P5
+     - Isolation is released onto flops the domain reset does not clear:
+       after an x16 row, g16 comes up at a random value at wake and holds
+       it until the next row start (today it holds 1).
+     - serious
+     - The domain reset clears the sck divider and the gain and pixel
+       copies; the logic bench forces the switched flops to unknown while
+       the header is off.
+     - Not built.
+   * - P6
+     - Nets from the switched part into the always-on part (the trim-copy
+       strobe) are not isolated, so a strobe glitch during the supply ramp
+       can load a new trim at wake.
+     - minor
+     - Those nets are clamped too, and counted in the budget.
+     - Not built.
+   * - P7
+     - The domain reset crosses from always-on flops into the switched
+       block's clock tree outside any timing check (reasoned, not
+       simulated).
+     - serious
+     - A two-flop reset synchroniser inside the switched block, and static
+       timing over the joined netlists at slow and fast with the 5 % derate.
+     - Not built.
+   * - P8
+     - A hand-placed cell netlist for the always-on part takes power-down
+       control out of SystemVerilog and out of the logic bench.
+     - serious
+     - The always-on part is a SystemVerilog module of its own, synthesised
+       with Yosys; only the header devices are SPICE.
+     - Not built.
+   * - P9
+     - The power-down row could simulate the switched netlist on a full
+       supply (3.24 uA) or the header alone (almost nothing).
+     - minor
+     - The row simulates vddd through the off header into the switched
+       netlist, with the always-on netlist on vddd.
+     - Not built; ``kumsel:spec:powerdown_current`` stays pending.
+   * - P10
+     - prime was placed in both parts; an always-on prime flop that pd does
+       not clear would hold prime through power-down.
+     - minor
+     - The analog's prime line stays in the switched part; the always-on
+       flag only records that the cold start has run.
+     - Not built.
+   * - P11
+     - The plan gave the wake count as 150 + 5 cycles, a number rather than
+       the parameter set from the measured settling.
+     - minor
+     - The plan names the wake counter's parameter; the five added cycles
+       are 50 ns against the 2 us limit.
+     - Not built.
+
+The reviewer found no fault in the cell leakage figures (flops 21 to 31 nA,
+small gates 0.5 to 9 nA), the header's 4.5 mV drop at the 180 uA average,
+the trickle current (at most 0.72 mA), the switched supply's ramp (90 % about
+21 ns after pd falls at every corner), and always-on inputs driving the
+unpowered part (no DC path), all simulated; and, by reasoning only, in the
+clamp values for a parked column, the analog's own wake time, power-on with
+pd low or high, and a pd pulse during a wake once P4 is fixed.
