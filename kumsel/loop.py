@@ -163,11 +163,8 @@ set units=degrees
 .end
 """
 
-RAMP_DECK = """Ramp reference loop, switched capacitor averaged, {state}
-.include {header}
-.include {netlist}
-.include {copies}
-Vdd vdda 0 {{vdd}}
+# the ramp generator's pins, shared by the ramp and precharge decks
+RAMP_SOURCES = """Vdd vdda 0 {{vdd}}
 Ib vdda ibias 5u
 Vpd pd 0 0
 Vsettle settle 0 {settle}
@@ -183,7 +180,13 @@ Vrun run 0 {{vdd}}
 Vhold hold 0 0
 Vrst rst 0 0
 Vramp ramp 0 0.65
-X1 vdda 0 pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
+"""
+
+RAMP_DECK = """Ramp reference loop, switched capacitor averaged, {state}
+.include {header}
+.include {netlist}
+.include {copies}
+{sources}X1 vdda 0 pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vfb rampgen_avg
 Lbreak vsc vfb 1G
 Cbreak vfb inj 1
 Vinj inj 0 dc 0 ac 1
@@ -215,23 +218,7 @@ PRIME_DECK = """Ramp reference precharge followers, {state}
 .include {header}
 .include {netlist}
 .include {copies}
-Vdd vdda 0 {{vdd}}
-Ib vdda ibias 5u
-Vpd pd 0 0
-Vsettle settle 0 {settle}
-Vprime prime 0 {{vdd}}
-Vsck sck 0 0
-Vt5 trim5 0 {{vdd}}
-Vt4 trim4 0 0
-Vt3 trim3 0 0
-Vt2 trim2 0 0
-Vt1 trim1 0 0
-Vt0 trim0 0 0
-Vrun run 0 {{vdd}}
-Vhold hold 0 0
-Vrst rst 0 0
-Vramp ramp 0 0.65
-* the reference loop closed (vfb on vsc), the switched capacitor averaged
+{sources}* the reference loop closed (vfb on vsc), the switched capacitor averaged
 X1 vdda 0 pd settle prime sck trim5 trim4 trim3 trim2 trim1 trim0 run hold rst ramp ibias vsc vsc rampgen_prime
 .nodeset v(vsc)={{0.45*vdd}} v(x1.vref)={{0.45*vdd}} v(x1.vg)={{vdd-0.7}} v(x1.vgp)={{vdd-0.7}} v(x1.vgd)={{vdd-0.7}}
 .option rshunt=1e12
@@ -402,13 +389,14 @@ def main(argv=None):
             figures.update(pm_az1_deg=az["pm_az1"], pm_az2_deg=az["pm_az2"],
                            pm_az_deg=worst_margin(az["pm_az1"], az["pm_az2"]))
         if "ramp" in parts:
-            ramp = run(folder, "loop_ramp", RAMP_DECK.format(state="converting", settle="0", prime="0", **paths),
+            ramp = run(folder, "loop_ramp", RAMP_DECK.format(
+                state="converting", sources=RAMP_SOURCES.format(settle="0", prime="0"), **paths),
                        ["op_error", "pm_ramp"])
             closed_loop(ramp["op_error"])
             figures.update(pm_ramp_deg=ramp["pm_ramp"])
             # the same loop during the power-on precharge, its followers on vgp and vgd
             primed = run(folder, "loop_ramp_primed", RAMP_DECK.format(
-                state="precharging", settle="{vdd}", prime="{vdd}", **paths), ["op_error", "pm_ramp"])
+                state="precharging", sources=RAMP_SOURCES.format(settle="{vdd}", prime="{vdd}"), **paths), ["op_error", "pm_ramp"])
             closed_loop(primed["op_error"])
             figures.update(pm_ramp_primed_deg=primed["pm_ramp"])
         if "prime" in parts:
@@ -416,7 +404,8 @@ def main(argv=None):
             for k, (state, settle, followers) in enumerate(PRIME_STATES):
                 names = [f"{kind}_prime{n}" for n, *_ in followers for kind in ("pm", "gain")]
                 found = run(folder, f"loop_prime{k + 1}", PRIME_DECK.format(
-                    state=state, settle=settle, stages=prime_stages(followers), **paths), names)
+                    state=state, stages=prime_stages(followers),
+                    sources=RAMP_SOURCES.format(settle=settle, prime="{vdd}"), **paths), names)
                 for n, *_ in followers:
                     # A dead follower never reaches 0 dB, so its crossing is not found and no margin is printed.
                     # The vgp follower drives vg's low impedance through Rpre, so its loop gain is low (about
