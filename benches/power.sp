@@ -8,11 +8,12 @@ Dark M = 4 row at x16, its power, then power-down current
 * level shifters only, under names of their own.
 *
 * The logic takes the digital clock, stopped while pd is high
-* (benches/clock_ideal.sp), which halves the CPU of the bench clock through the
-* macro's gate. The macro's clk pin is held low until the last power-down,
-* and runs at 100 MHz from then on, so the power-down current holds the clock
-* gate's input switching; the active figure leaves out the gate's own
-* switching, about 1 uW (10 fF at 1.2 V and 100 MHz).
+* (benches/clock_ideal.sp), which saves the bench clock's breakpoints and the
+* gate's edges (doc/notes/simulation-time.md). The macro's clk pin is held low
+* until the last power-down and runs at 100 MHz from then on, so the
+* power-down current holds the clock gate's input switching. The active
+* figure leaves out the gate's own switching: the vddd current over the row
+* at tt fell from 2.83 to 1.77 uA, about 1.3 uW.
 .param m_sel=2 gain_sel=2 trim_code=32 use_test=0 t_sleep=4.6u t_wake=6.1u t_pd=24.9u
 .include benches/rig.sp
 .include benches/config.sp
