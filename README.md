@@ -245,7 +245,9 @@ on the digital clock, the `.ci/run` of 17cb443 from a clean clone with an
 empty HOME took 64.4 minutes (3862 s) on 8 cores: within the 75-minute limit,
 twice the 30-minute aim. Its longest bench was the trim at tt (41.7 minutes,
 one rerun of its x16 pair); the last to end was cms at tt (16 minutes,
-started 48 minutes in).
+started 48 minutes in). The `.ci/run` of 039c0c8 (one source block for the
+loop decks, no other change to what runs) took 54.2 minutes (3253 s), with the
+same three reruns and the same figures in every row.
 
 ## How the column converts
 
