@@ -1044,8 +1044,9 @@ Gain wiring, the bench photodiode and the dark row
 A review of the landed design ran the extracted amplifier at every gain and
 the real pixel at x4 and x16. An AC run at 100 kHz, tt, gave x1, x4 and x16
 gains of 0.99985, 3.99755 and 15.9486 on the schematic and 0.99155, 3.70217
-and 15.5999 extracted. The cases below are what it found. Figures of the
-redrawn blocks are in the README's tables with their runs.
+and 15.5999 extracted. The cases below are what it found. The whole
+column's figures with the redrawn blocks are in the README's Results table
+with their run.
 
 .. list-table::
    :header-rows: 1

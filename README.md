@@ -37,59 +37,6 @@ x16, which leaves 256 - Nr codes for the signal.
 
 ## Results
 
-The table below is from the schematic, before the column amplifier and the
-comparator were drawn and before the precharge and the slowed pixel reset
-edge, from the `signoff run signoff/kumsel.toml` inside `.ci/run` in a clean clone of
-commit 0ea3b19, 2026-12-22. Sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V,
--20 C, res and cap wcs, vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap bcs,
-vddd 1.32 V). The margin is the distance to the nearest limit at the worst
-corner, negative where the row is missed. Rows
-marked as the project's are not in the specification; they are the project's
-own checks in `signoff/kumsel.toml`.
-
-| row | figure | limit | tt | slow | fast | margin |
-|---|---|---|---|---|---|---|
-| inl_mid | 50 % code against the line through the 10 % and 90 % codes, test pixel, trimmed | within 2 LSB (extracted core) | -0.5 LSB | 0.0 LSB | 0.5 LSB | 1.5 LSB |
-| gain_error_x1 | trimmed 10-to-90 % span against 204.8 codes, x1 | within 2 % | -0.88 % | -0.39 % | +0.10 % | 1.12 % |
-| gain_error_x16 | the same at x16, same trim | within 2.5 % | -0.88 % | -0.39 % | -0.88 % | 1.62 % |
-| noise_x16 | .noise at x16, 10 kHz to 50 MHz, at the column, comparator converting | at most 200 uVrms | 97.7 uVrms, 2.42 e- | not run (tt only) | not run (tt only) | 102 uVrms |
-| wake | pd released to aout within 1.95 mV and the DAC gate within 0.2 % of current, up to the first row | at most 2 us | 0.37 us | 0.35 us | 1.04 us | 0.96 us |
-| bias_startup | supplies from zero to bias within 1 %, final current within 20 % of 5 uA | at most 2 us | 1.18 us | 1.28 us | 1.22 us | 0.72 us |
-| offset_sigma | dark offset from crossing times, 30 mismatch samples, x1 | at most 0.5 LSB sigma | 0.025 LSB over 29 of 30 samples (mean +0.155); sample 14 stopped, pending | not run (tt only) | not run (tt only) | 0.475 LSB (29 samples) |
-| reset_window | reset crossing, dark, M = 1, x1 | 8 to 56 counts | 16.9 | 17.9 | 16.0 | 8.0 counts |
-| cms_modes | worst ratio error over M = 2 and 4, x16 mid-scale | at most 1 % | 0.00 % (codes 116, 232, 464) | not run (tt only) | not run (tt only) | 1.00 % |
-| phase_margin_x1 | amplifier loop at x1 with its loads | at least 55 deg (extracted) | 67.5 deg | 67.0 deg | 68.1 deg |
-| phase_margin_autozero | worst comparator stage in its auto-zero loop | at least 45 deg | 86.4 deg | 86.0 deg | 87.2 deg |
-| phase_margin_ramp_ref | ramp reference loop, switched capacitor averaged, closed-loop operating point | at least 45 deg | 67.4 deg | 67.4 deg | 67.2 deg |
-| power_active | both supplies over an M = 4 frame, logic included | at most 1 mW | pending: 0.400 mW without the logic | not run (tt only) | not run (tt only) | pending |
-| powerdown_current | both supplies in power-down, clock running, logic included | at most 2 uA | not run (fast only) | not run (fast only) | pending: 0.75 uA without the logic, whose netlist leaks 3.24 uA | pending |
-| first_row_error (project) | first row after a wake against a settled row, mid-scale, x1 | within 0.5 LSB | +0.09 LSB | +0.10 LSB | +0.10 LSB | 0.40 LSB |
-| ramp_deviation (project) | worst deviation of a signal ramp from its line | within 0.1 LSB | -0.027 LSB | +0.027 LSB | -0.027 LSB | 0.073 LSB |
-| noise_cds (project) | the same spectrum weighted by the CDS | at most 200 uVrms | 128.0 uVrms | not run (tt only) | not run (tt only) | 72 uVrms |
-| reset_window_x16 (project) | latest and earliest reset crossing, dark x16 M = 4 row after a wake | 8 to 24 counts | 19.43 to 19.45 | 20.00 to 20.04 | 19.01 to 19.04 | 4.0 counts |
-| dark_code_x16_m4 (project) | counted code of that row | within 2 codes | 16 (pending) | 12 (pending) | 4 (pending) | -14 codes |
-| pixel_transfer_span (project) | real pixel by charge, trimmed, 10-to-90 % span | within 2 % | -1.4 % | -7.2 % (pending) | +7.9 % (pending) | -5.9 % |
-| pixel_transfer_inl (project) | real pixel, 50 % code against the line | within 2 LSB | 7.0 LSB (pending) | 5.0 LSB (pending) | 2.5 LSB (pending) | -5.0 LSB |
-| model_*, logic_*, flow_* | the model, the logic's bench and its flow | see the limits file | not built | not built | not built | - |
-
-Other figures of the same run: amplifier A0 83.0, 83.2 and 81.0 dB; trim codes
-24, 35 and 13 from mid-code slopes of 1.072, 0.975 and 1.177 of target (the
-trim reaches 0.96 to 1.344; slow is close to its floor); the real pixel's
-follower gain 0.852, 0.847 and 0.855; conversion gain at the floating
-diffusion 47.7 uV/e- in `.noise` (3.36 fF, tx off) and 45.2 uV/e- through the
-bench photodiode in a later row (column block bench). The power figures hold
-the analog, the kit buffers, the level shifters and the clock gate: the logic
-runs in d_cosim and draws no current there, so the rows stand pending.
-inl_mid and phase_margin_x1 are specified on the extracted amplifier and
-comparator, which are not drawn yet; their schematic figures stand until then.
-The dark x16 row's reset and signal crossings are each steady within
-0.02 count over the four ramps; its code is the transfer gate's feedthrough.
-
-`signoff/pending` lists every row and part that is not met or not built, with
-its reason. CI prints it.
-
-### Extracted
-
 Both drawn blocks enter every whole-column bench as their C-only extraction;
 the other blocks are schematic. The figures below are from the `.ci/run` of
 663f768 from a clean clone with an empty HOME on this machine (2026-12-24),
@@ -101,13 +48,24 @@ model_agreement, dark_code_x16_m4 and the real pixel's two rows are pending).
 The wake bench at fast found the long sleep's operating point from its gmin
 1e-11 seed. The last bench to end was the trim at slow, whose pixel
 conversion stopped on a time step and ran again at reltol 1e-4, as in the run
-before; conv samples 6, 17 and 18 reran so too. The table is generated by
+before; conv samples 6, 17 and 18 reran so too.
+
+Sign-off corners: tt (3.3 V, 27 C), slow (ss, 3.0 V, -20 C, res and cap wcs,
+vddd 1.08 V), fast (ff, 3.6 V, 85 C, res and cap bcs, vddd 1.32 V). A few rows
+in short: wake runs from pd falling after a long sleep until the amplifier
+output stays within 0.5 LSB at x1 and the DAC gate within 0.2 % of its
+current, judged through the first row, and fails at every corner;
+bias_startup is timed from the start of a 1 us ramp of vdda from zero;
+noise_x16 has the real pixel as its source, with the comparator converting;
+offset_sigma is the sigma of 30 mismatch samples at x1; cms_modes converts
+the x16 mid-scale at M = 1, 2 and 4 (codes 116, 230 and 463); the power rows
+hold the logic as kit cells. The table is generated by
 `python3 doc/results_table.py build/signoff/kumsel/spec/values.csv
 signoff/kumsel.toml` from that run; the margin is the distance from the worst
 figure to the nearest limit, negative where the row is missed (those rows
-stand in `signoff/pending`). A row with a corner missing is printed as not
-measured. The project's own rows follow the specification's, from
-prime_follower_vgp on.
+stand in `signoff/pending`, which CI prints with each reason). A row with no
+corner measured is printed as not measured. The project's own rows follow
+the specification's, from prime_follower_vgp on.
 
 | row | tt | slow | fast | limit | margin |
 |---|---|---|---|---|---|
@@ -152,7 +110,7 @@ prime_follower_vgp on.
 | pixel_transfer_inl | 1 LSB | 5.5 LSB | 0.5 LSB | -2 to 2 LSB | -3.5 LSB |
 | flow_electrical | 0 count | - | - | at most 0 count | +0 count |
 
-The column amplifier is now drawn at fixed coordinates (13 798 um2), with Cf1
+The column amplifier is drawn at fixed coordinates (13 798 um2), with Cf1
 drawn 2 % short of a unit to cancel the coupling from aout onto the parked
 feedback groups at x16, and the comparator with mirrored, shielded inputs
 and end dummies (4 182 um2). The whole-column benches of the dark x16 row run
